@@ -1,0 +1,2 @@
+.subckt vdelay INP INN OUTP OUTN VCP VCN IB EN VDD VSS
+.ends vdelay
