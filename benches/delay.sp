@@ -1,0 +1,72 @@
+* delay: I/Q phase correction at the IF mixer quad gates over the held control's reach
+.include $ROOT/cells/daeweavercal.spice
+.include $ROOT/benches/common/stimulus.spice
+
+* Each side of the hold may sit 0.3 V either way of the 1.1 V control common mode.
+.param vc_cm=1.1 vc_reach=0.3
+
+vdd vdd 0 {vdd}
+iref0 vdd iref0 10u
+irefp vdd irefp 10u
+irefn vdd irefn 10u
+venrx enrx 0 {vdd}
+voff off 0 0
+
+* LO2 ALONE
+xlo2i lo2ip lo2in lo_pair period={1/115e6} tedge=200p delay=0
+xlo2q lo2qp lo2qn lo_pair period={1/115e6} tedge=200p delay={(0.25+4/360)/115e6}
+rrfp rfp 0 50
+rrfn rfn 0 50
+rlo1ip lo1ip 0 50
+rlo1in lo1in 0 50
+rlo1qp lo1qp 0 50
+rlo1qn lo1qn 0 50
+
+* CENTRE AND BOTH EXTREMES OF THE CONTROL
+x0 rfp rfn lo1ip lo1in lo1qp lo1qn lo2ip lo2in lo2qp lo2qn if0p if0n iref0 enrx off off off off vdd 0 daeweavercal
+xp rfp rfn lo1ip lo1in lo1qp lo1qn lo2ip lo2in lo2qp lo2qn ifpp ifpn irefp enrx off off off off vdd 0 daeweavercal
+xn rfp rfn lo1ip lo1in lo1qp lo1qn lo2ip lo2in lo2qp lo2qn ifnp ifnn irefn enrx off off off off vdd 0 daeweavercal
+xl0 if0p if0n if_load
+xlp ifpp ifpn if_load
+xln ifnp ifnn if_load
+
+.ic v(x0.vcp)={vc_cm} v(x0.vcn)={vc_cm}
+.ic v(xp.vcp)={vc_cm+vc_reach} v(xp.vcn)={vc_cm-vc_reach}
+.ic v(xn.vcp)={vc_cm-vc_reach} v(xn.vcn)={vc_cm+vc_reach}
+
+.control
+set num_threads=1
+save v(x0.lo2ip) v(x0.lo2in) v(x0.lo2qp) v(x0.lo2qn) v(xp.lo2ip) v(xp.lo2in) v(xp.lo2qp) v(xp.lo2qn)
++ v(xn.lo2ip) v(xn.lo2in) v(xn.lo2qp) v(xn.lo2qn) v(x0.vcp) v(x0.vcn) v(xp.vcp) v(xp.vcn)
+tran 10p 300n 0 50p
+
+let period = 1/115e6
+let i0 = v(x0.lo2ip) - v(x0.lo2in)
+let q0 = v(x0.lo2qp) - v(x0.lo2qn)
+let ip = v(xp.lo2ip) - v(xp.lo2in)
+let qp = v(xp.lo2qp) - v(xp.lo2qn)
+let in = v(xn.lo2ip) - v(xn.lo2in)
+let qn = v(xn.lo2qp) - v(xn.lo2qn)
+
+* Rising crossings after 200 ns, when the coupling networks have settled
+meas tran ti0 when i0=0 rise=1 td=200n
+meas tran tq0 when q0=0 rise=1 td=ti0
+meas tran tip when ip=0 rise=1 td=200n
+meas tran tqp when qp=0 rise=1 td=tip
+meas tran tin when in=0 rise=1 td=200n
+meas tran tqn when qn=0 rise=1 td=tin
+
+let phase0 = (tq0 - ti0)/period*360
+let phasep = (tqp - tip)/period*360
+let phasen = (tqn - tin)/period*360
+let up_deg = abs(phasep - phase0)
+let down_deg = abs(phasen - phase0)
+let range_deg = min(up_deg, down_deg)
+meas tran vc_p_end find v(xp.vcp) at=300n
+meas tran vc_n_end find v(xp.vcn) at=300n
+echo "iq_phase_deg = $&phase0"
+echo "up_deg = $&up_deg"
+echo "down_deg = $&down_deg"
+echo "range_deg = $&range_deg"
+.endc
+.end

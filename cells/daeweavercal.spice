@@ -1,0 +1,51 @@
+* Top level: leaves wired with estimated wire loads
+.subckt daeweavercal RFP RFN LO1IP LO1IN LO1QP LO1QN LO2IP LO2IN LO2QP LO2QN IFP IFN
++ IREF ENRX ENCAL OC TRK RSTH VDD VSS iq_gain_err=0
+
+* BIAS
+xbias IREF ENRX ENCAL ib_rfi ib_rfq ib_if ib_di ib_dq ib_aux ib_det VDD VSS bias
+
+* RF MIXERS
+* A positive iq_gain_err lengthens the I load and shortens the Q load by half of it each.
+xrfi RFP RFN LO1IP LO1IN if1ip if1in ib_rfi ENRX VDD VSS rfmix gain_trim={iq_gain_err/2}
+xrfq RFP RFN LO1QP LO1QN if1qp if1qn ib_rfq ENRX VDD VSS rfmix gain_trim={-iq_gain_err/2}
+
+* LO2 DELAY CELLS
+* The Q cell takes the control the other way round.
+xdli LO2IP LO2IN lo2ip lo2in vcp vcn ib_di ENRX VDD VSS vdelay
+xdlq LO2QP LO2QN lo2qp lo2qn vcn vcp ib_dq ENRX VDD VSS vdelay
+
+* IF MIXERS
+xif if1ip if1in if1qp if1qn lo2ip lo2in lo2qp lo2qn IFP IFN ib_if ENRX VDD VSS ifmix
+
+* AUXILIARY PATH
+* A takes RF-I against LO2-Q, B takes RF-Q against LO2-I.
+xaux if1ip if1in if1qp if1qn lo2qp lo2qn lo2ip lo2in auxp auxn ib_aux ENCAL VDD VSS auxmix
+
+* DETECTION AND HOLD
+xdet IFP IFN auxp auxn vcp vcn ib_det ENCAL OC TRK RSTH VDD VSS detmix
+
+* ESTIMATED WIRE LOADS
+* First IF and LO2 nets run across the macro to two loads each.
+cw_if1ip if1ip VSS 25f
+cw_if1in if1in VSS 25f
+cw_if1qp if1qp VSS 25f
+cw_if1qn if1qn VSS 25f
+cw_lo2ip lo2ip VSS 30f
+cw_lo2in lo2in VSS 30f
+cw_lo2qp lo2qp VSS 30f
+cw_lo2qn lo2qn VSS 30f
+cw_auxp auxp VSS 15f
+cw_auxn auxn VSS 15f
+cw_ifp IFP VSS 20f
+cw_ifn IFN VSS 20f
+cw_vcp vcp VSS 15f
+cw_vcn vcn VSS 15f
+cw_ib_rfi ib_rfi VSS 10f
+cw_ib_rfq ib_rfq VSS 10f
+cw_ib_if ib_if VSS 10f
+cw_ib_di ib_di VSS 10f
+cw_ib_dq ib_dq VSS 10f
+cw_ib_aux ib_aux VSS 10f
+cw_ib_det ib_det VSS 10f
+.ends daeweavercal
