@@ -1,2 +1,54 @@
 .subckt ifmix INIP ININ INQP INQN LOIP LOIN LOQP LOQN IFP IFN IB EN VDD VSS
+
+* ENABLE
+XMinvp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMinvn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* TAIL MIRROR
+XMib IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA/um unit
+XMpass IB EN nmir VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff nmir enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMtaili taili nmir VSS VSS sky130_fd_pr__nfet_01v8 w=90 nf=10 l=0.5 ad=26.1 as=26.1 pd=180.6 ps=180.6 ; 0.5 mA
+XMtailq tailq nmir VSS VSS sky130_fd_pr__nfet_01v8 w=90 nf=10 l=0.5 ad=26.1 as=26.1 pd=180.6 ps=180.6
+
+* INPUT GATE BIAS
+XMsink pstr nmir VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpstr pstr pstr VDD VDD sky130_fd_pr__pfet_01v8 w=20 nf=4 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; low Vdsat
+XMoffp pstr EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMstr vin pstr VDD VDD sky130_fd_pr__pfet_01v8 w=20 nf=4 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMrep vin vin vrep VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; input pair replica
+XRtail vrep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20 ; tail Vds about 0.2 V
+XCvin vin VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* INPUT COUPLING
+XCip INIP gip sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, corner 4 MHz with 40 kohm
+XCin ININ gin sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCqp INQP gqp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCqn INQN gqn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XRip gip vin VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XRin gin vin VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XRqp gqp vin VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XRqn gqn vin VSS sky130_fd_pr__res_high_po w=0.35 l=40
+
+* I CELL
+* The quad gates take the delay cell output directly. Low-threshold devices keep the input
+* pair saturated with a 1.30 V LO common mode at 1.62 V and -40 C.
+XMip xip gip taili VSS sky130_fd_pr__nfet_01v8 w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; gm 2.6 mS
+XMin xin gin taili VSS sky130_fd_pr__nfet_01v8 w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMi1 IFN LOIP xip VSS sky130_fd_pr__nfet_01v8_lvt w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 20 fF per LO pin
+XMi2 IFP LOIN xip VSS sky130_fd_pr__nfet_01v8_lvt w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMi3 IFP LOIP xin VSS sky130_fd_pr__nfet_01v8_lvt w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMi4 IFN LOIN xin VSS sky130_fd_pr__nfet_01v8_lvt w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* Q CELL
+XMqp xqp gqp tailq VSS sky130_fd_pr__nfet_01v8 w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMqn xqn gqn tailq VSS sky130_fd_pr__nfet_01v8 w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMq1 IFN LOQP xqp VSS sky130_fd_pr__nfet_01v8_lvt w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMq2 IFP LOQN xqp VSS sky130_fd_pr__nfet_01v8_lvt w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMq3 IFP LOQP xqn VSS sky130_fd_pr__nfet_01v8_lvt w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMq4 IFN LOQN xqn VSS sky130_fd_pr__nfet_01v8_lvt w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* SHARED LOAD
+XRlp VDD IFP VSS sky130_fd_pr__res_high_po w=2.85 l=6.6 ; 900 ohm, drop 0.45 V
+XRln VDD IFN VSS sky130_fd_pr__res_high_po w=2.85 l=6.6
 .ends ifmix
