@@ -1,2 +1,73 @@
 .subckt vdelay INP INN OUTP OUTN VCP VCN IB EN VDD VSS
+
+* ENABLE
+XMI1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMOFF IB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* BIAS MIRRORS
+* NMOS unit is w=2 l=1 per 10 uA, PMOS unit w=8 l=1 per 10 uA
+XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1 PB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT1 TS1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=1 nf=6 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 130 uA first slow pair
+XMC7 CS7 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA
+XMC8 CS8 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA
+
+* INPUT GATE BIAS
+* replica of a pair device at its own current density over 0.3 V of tail headroom
+XMP1 VGB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMG VGB VGB NG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRG NG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=29.1 $ 30k
+XCINP INP GP sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.9 pF against about 30 fF of gates
+XCINN INN GN sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XRBP VGB GP VSS sky130_fd_pr__res_high_po w=0.35 l=49.2 $ 50k, corner near 3 MHz
+XRBN VGB GN VSS sky130_fd_pr__res_high_po w=0.35 l=49.2
+
+* CONTROL PAIR
+* Split tails with a degeneration resistor keep the steering linear over 0.8 V of control.
+* VCP above VCN moves tail current to the slow path and delays the output.
+* lvt pair keeps the split tails saturated with one gate at 0.9 V
+XM7 D7 VCP CS7 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM8 D8 VCN CS8 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRDEG CS7 CS8 VSS sky130_fd_pr__res_high_po w=0.35 l=17 $ 17.9k
+
+* CONTROL MIRRORS
+* The PMOS diodes take their gates 0.6 V below their drains, so the control pair stays
+* saturated at 1.62 V and -40 C, where the PMOS threshold is above 1.1 V.
+XP7 D7 G7 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP8 D8 G8 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XRLS7 D7 G7 VSS sky130_fd_pr__res_high_po w=0.35 l=59 $ 60k
+XRLS8 D8 G8 VSS sky130_fd_pr__res_high_po w=0.35 l=59
+XML7 G7 IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA shift
+XML8 G8 IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP7M N7 G7 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP8M N8 G8 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMK7 N7 IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes back the shift current
+XMK8 N8 IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN7 N7 N7 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN8 N8 N8 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTS TS2 N7 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 uA at centre
+XMTF TF N8 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 uA at centre
+
+* FAST PATH
+XM5 OUTN GP TF VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM6 OUTP GN TF VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* SLOW PATH
+XM1 SN GP TS1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2 SP GN TS1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XR1P S1 SP VSS sky130_fd_pr__res_high_po w=1.41 l=18.73 $ 4.6k
+XR1N S1 SN VSS sky130_fd_pr__res_high_po w=1.41 l=18.73
+XR1C VDD S1 VSS sky130_fd_pr__res_high_po w=1.41 l=7.16 $ 1.93k, drops the gate level of the second pair
+XC1 SP SN sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 $ sets the slow path delay
+XM3 OUTN SP TS2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM4 OUTP SN TS2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* SHARED LOAD
+XRLP X OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=2.59 $ 875, sets the swing
+XRLN X OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=2.59
+XRLC VDD X VSS sky130_fd_pr__res_high_po w=1.41 l=1.54 $ 630, sets the common mode
+XCO OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3 $ output pole that blends the two paths
+
 .ends vdelay
