@@ -36,32 +36,34 @@ xln ifnp ifnn if_load
 
 .control
 set num_threads=1
-save v(x0.lo2ip) v(x0.lo2in) v(x0.lo2qp) v(x0.lo2qn) v(xp.lo2ip) v(xp.lo2in) v(xp.lo2qp) v(xp.lo2qn)
-+ v(xn.lo2ip) v(xn.lo2in) v(xn.lo2qp) v(xn.lo2qn) v(x0.vcp) v(x0.vcn) v(xp.vcp) v(xp.vcn)
-tran 10p 300n 0 50p
+save v(x0.quadip) v(x0.quadin) v(x0.quadqp) v(x0.quadqn) v(xp.quadip) v(xp.quadin) v(xp.quadqp) v(xp.quadqn) v(xn.quadip) v(xn.quadin) v(xn.quadqp) v(xn.quadqn) v(xp.vcp) v(xp.vcn)
+tran 10p 300n 0 100p
 
 let period = 1/115e6
-let i0 = v(x0.lo2ip) - v(x0.lo2in)
-let q0 = v(x0.lo2qp) - v(x0.lo2qn)
-let ip = v(xp.lo2ip) - v(xp.lo2in)
-let qp = v(xp.lo2qp) - v(xp.lo2qn)
-let in = v(xn.lo2ip) - v(xn.lo2in)
-let qn = v(xn.lo2qp) - v(xn.lo2qn)
+let icentre = v(x0.quadip) - v(x0.quadin)
+let qcentre = v(x0.quadqp) - v(x0.quadqn)
+let iup = v(xp.quadip) - v(xp.quadin)
+let qup = v(xp.quadqp) - v(xp.quadqn)
+let idown = v(xn.quadip) - v(xn.quadin)
+let qdown = v(xn.quadqp) - v(xn.quadqn)
 
 * Rising crossings after 200 ns, when the coupling networks have settled
-meas tran ti0 when i0=0 rise=1 td=200n
-meas tran tq0 when q0=0 rise=1 td=ti0
-meas tran tip when ip=0 rise=1 td=200n
-meas tran tqp when qp=0 rise=1 td=tip
-meas tran tin when in=0 rise=1 td=200n
-meas tran tqn when qn=0 rise=1 td=tin
+meas tran ti0 when icentre=0 rise=1 td=200n
+meas tran tq0 when qcentre=0 rise=1 td=ti0
+meas tran tip when iup=0 rise=1 td=200n
+meas tran tqp when qup=0 rise=1 td=tip
+meas tran tin when idown=0 rise=1 td=200n
+meas tran tqn when qdown=0 rise=1 td=tin
 
 let phase0 = (tq0 - ti0)/period*360
 let phasep = (tqp - tip)/period*360
 let phasen = (tqn - tin)/period*360
 let up_deg = abs(phasep - phase0)
 let down_deg = abs(phasen - phase0)
-let range_deg = min(up_deg, down_deg)
+let range_deg = up_deg
+if down_deg lt up_deg
+  let range_deg = down_deg
+end
 meas tran vc_p_end find v(xp.vcp) at=300n
 meas tran vc_n_end find v(xp.vcn) at=300n
 echo "iq_phase_deg = $&phase0"

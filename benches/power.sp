@@ -18,7 +18,7 @@ xload ifp ifn if_load
 
 .control
 set num_threads=1
-save vdd#branch
+save vdd#branch v(vdd)
 tran 10p 0.5u 0 50p
 meas tran idd_avg avg vdd#branch from=0.3u to=0.5u
 let vdd_now = v(vdd)[0]

@@ -12,29 +12,29 @@ xrfq RFP RFN LO1QP LO1QN if1qp if1qn ib_rfq ENRX VDD VSS rfmix gain_trim={-iq_ga
 
 * LO2 DELAY CELLS
 * The Q cell takes the control the other way round.
-xdli LO2IP LO2IN lo2ip lo2in vcp vcn ib_di ENRX VDD VSS vdelay
-xdlq LO2QP LO2QN lo2qp lo2qn vcn vcp ib_dq ENRX VDD VSS vdelay
+xdli LO2IP LO2IN quadip quadin vcp vcn ib_di ENRX VDD VSS vdelay
+xdlq LO2QP LO2QN quadqp quadqn vcn vcp ib_dq ENRX VDD VSS vdelay
 
 * IF MIXERS
-xif if1ip if1in if1qp if1qn lo2ip lo2in lo2qp lo2qn IFP IFN ib_if ENRX VDD VSS ifmix
+xif if1ip if1in if1qp if1qn quadip quadin quadqp quadqn IFP IFN ib_if ENRX VDD VSS ifmix
 
 * AUXILIARY PATH
 * A takes RF-I against LO2-Q, B takes RF-Q against LO2-I.
-xaux if1ip if1in if1qp if1qn lo2qp lo2qn lo2ip lo2in auxp auxn ib_aux ENCAL VDD VSS auxmix
+xaux if1ip if1in if1qp if1qn quadqp quadqn quadip quadin auxp auxn ib_aux ENCAL VDD VSS auxmix
 
 * DETECTION AND HOLD
 xdet IFP IFN auxp auxn vcp vcn ib_det ENCAL OC TRK RSTH VDD VSS detmix
 
 * ESTIMATED WIRE LOADS
-* First IF and LO2 nets run across the macro to two loads each.
+* First IF and delayed LO2 nets run across the macro to two loads each.
 cw_if1ip if1ip VSS 25f
 cw_if1in if1in VSS 25f
 cw_if1qp if1qp VSS 25f
 cw_if1qn if1qn VSS 25f
-cw_lo2ip lo2ip VSS 30f
-cw_lo2in lo2in VSS 30f
-cw_lo2qp lo2qp VSS 30f
-cw_lo2qn lo2qn VSS 30f
+cw_quadip quadip VSS 30f
+cw_quadin quadin VSS 30f
+cw_quadqp quadqp VSS 30f
+cw_quadqn quadqn VSS 30f
 cw_auxp auxp VSS 15f
 cw_auxn auxn VSS 15f
 cw_ifp IFP VSS 20f

@@ -47,12 +47,12 @@ xloadh ifhp ifhn if_load
 .ic v(xhigh.vcp)={CONTROL_CM + CONTROL_PROBE / 2} v(xhigh.vcn)={CONTROL_CM - CONTROL_PROBE / 2}
 """
     control = """
-save v(xlow.lo2ip) v(xlow.lo2in) v(xlow.lo2qp) v(xlow.lo2qn) v(xhigh.lo2ip) v(xhigh.lo2in) v(xhigh.lo2qp) v(xhigh.lo2qn)
+save v(xlow.quadip) v(xlow.quadin) v(xlow.quadqp) v(xlow.quadqn) v(xhigh.quadip) v(xhigh.quadin) v(xhigh.quadqp) v(xhigh.quadqn)
 tran 10p 300n 0 50p
-let il = v(xlow.lo2ip) - v(xlow.lo2in)
-let ql = v(xlow.lo2qp) - v(xlow.lo2qn)
-let ih = v(xhigh.lo2ip) - v(xhigh.lo2in)
-let qh = v(xhigh.lo2qp) - v(xhigh.lo2qn)
+let il = v(xlow.quadip) - v(xlow.quadin)
+let ql = v(xlow.quadqp) - v(xlow.quadqn)
+let ih = v(xhigh.quadip) - v(xhigh.quadin)
+let qh = v(xhigh.quadqp) - v(xhigh.quadqn)
 meas tran til when il=0 rise=1 td=200n
 meas tran tql when ql=0 rise=1 td=til
 meas tran tih when ih=0 rise=1 td=200n

@@ -66,7 +66,8 @@ module wake_seq (
     end
 
     // OUTPUTS
-    // Registered decodes keep glitches off the analog switches.
+    // Registered decodes keep glitches off the analog switches. OC falls two cycles
+    // before the OC phase ends, so the held correction settles before TRK closes.
     always_ff @(posedge CLK or negedge clear_n) begin
         if (!clear_n) begin
             ENRX  <= 1'b0;
@@ -82,7 +83,7 @@ module wake_seq (
             RSTH  <= (phase == OFF && en_sync[1]) ||
                      (phase == BIAS && count != BIAS_CYCLES - 1);
             OC    <= (phase == BIAS && count == BIAS_CYCLES - 1) ||
-                     (phase == OCAN && count != OC_CYCLES - 1);
+                     (phase == OCAN && count < OC_CYCLES - 3);
             TRK   <= (phase == OCAN && count == OC_CYCLES - 1) ||
                      (phase == CAL && count != CAL_CYCLES - 1);
             READY <= (phase == HOLD && count == HOLD_CYCLES - 1) || (phase == RX);
