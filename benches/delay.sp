@@ -64,8 +64,6 @@ let range_deg = up_deg
 if down_deg lt up_deg
   let range_deg = down_deg
 end
-meas tran vc_p_end find v(xp.vcp) at=300n
-meas tran vc_n_end find v(xp.vcn) at=300n
 echo "iq_phase_deg = $&phase0"
 echo "up_deg = $&up_deg"
 echo "down_deg = $&down_deg"

@@ -10,7 +10,6 @@ iref vdd iref pwl(0 0 20n 0 22n 10u)
 vclk clk 0 pulse(0 {vdd} 5n 0.5n 0.5n 15.125n 31.25n)
 
 * SEQUENCER
-* The maximum time step stays well under the clock edge, or d_cosim can miss edges.
 .model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_seq.vvp"]
 .model to_logic adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=20p fall_delay=20p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
@@ -30,11 +29,16 @@ xload ifp ifn if_load
 
 .control
 set num_threads=1
+
+* ngspice cuts trtol to 1 for the whole circuit once an XSPICE device is present, which
+* slows this run about 1.7 times. The usual 7 is restored, and the 100 ps maximum step
+* keeps the bridges from missing clock edges.
+set xtrtol=7
 save v(ifp) v(ifn) v(xdut.vcp) v(xdut.vcn) v(ready) v(trk)
 
 * Every node starts at 0 V, so the hold plates start discharged as after a long sleep.
 * An .ic card would do the same, but ngspice 45 crashes on .ic or .nodeset beside d_cosim.
-tran 10p 3.55u 0 25p uic
+tran 10p 3.55u 0 100p uic
 
 let vif = v(ifp) - v(ifn)
 let vcd = v(xdut.vcp) - v(xdut.vcn)

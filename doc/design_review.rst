@@ -75,3 +75,61 @@ will, which is then listed in ``signoff/pending``.
      - Each run fits with its own spur frequencies.
      - ``tests/test_tonefit.py`` (a 1 mV residual beside a 200 mV product, with the right and the
        wrong basis).
+
+The second review's cases, against the design as it stands:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The hold row takes leakage from a symmetric extracted detmix, so the two track switches'
+       leakages cancel. A 10 mV threshold difference changes one by about 25 %, 75 pA, which
+       droops 1.0 deg in 1 ms at ff, 1.98 V, 105 C and leaves about 37 dB.
+     - serious
+     - The extracted hold bench runs with fixed-seed mismatch at the calibrated control, and the
+       model takes |mean| + 3 sigma of the differential leakage.
+     - Rule written into the model's pending entry. The model and the hold bench are not built
+       yet.
+   * - C2
+     - Both plates leak about 1.2 nA at ff, 1.98 V, 105 C with the CMFB off, so the control common
+       mode falls 0.4 V in 1 ms and the vdelay control pair loses its headroom, which the
+       differential leakage limit never sees.
+     - serious
+     - Leakage is limited per side as well as differentially, and the model evaluates vdelay
+       phase and path gain at both drooped plate voltages after 1 ms.
+     - Rule written into the model's pending entry. Not built yet.
+   * - C3
+     - Offset cancellation stores the chopped offset's ripple at whatever phase S1-S2 open, but
+       a bench with one fixed LO phase can always open near the ripple's zero.
+     - serious
+     - Each mismatch sample of the offset bench draws the LO phase against the S1-S2 opening
+       from its seed, so the 30 samples spread over the ripple.
+     - offset bench (``benches/offset.py``).
+   * - C4
+     - At ff_cold with tau = 60 ns, neither a one-pole low-pass within the phi budget nor a
+       2 MHz loop pole alone keeps the 6.8 MHz beat within 0.10 deg, and irr sets CH by .ic.
+     - moderate
+     - Both filters, tau of at least 100 ns at ff_cold, and the worst-phase beat in the
+       model-calibrated control at every corner.
+     - detmix has the input low-pass (a pole near 55 MHz) and the offset loop's output capacitors.
+       The model's beat term and the tau bound at ff_cold are not built yet.
+   * - C5
+     - A 50 ns window is not a whole number of 67.6 ns LO periods, so a 5 mV chopped offset reads
+       as 1.8 mV of DC and the transconductance reads up to 12 % low.
+     - serious
+     - Residual current and transconductance are both taken over exactly two LO periods
+       (135.1 ns).
+     - offset bench, with ``tests/test_offset.py``.
+   * - C6
+     - The 0.65 deg calibrated residual plus the 0.55 deg droop budget is 1.20 deg, which with
+       delta = 0.5 % is 39.4 dB against the 40 dB hold row.
+     - serious
+     - Droop budget 0.46 deg and differential leakage at most 33 pA (or CH raised in
+       proportion), with the 3 sigma detector offset in the hold figure.
+     - Rule written into the model's pending entry. Not built yet.

@@ -23,3 +23,56 @@ counts match Icarus alone.
 ngspice 45 stops with a segmentation fault when a deck with a d_cosim instance has an `.ic` or
 `.nodeset` card. The selfcal bench starts its transient with `uic` instead, so every node starts at
 0 V, which is also the power-down state that the bench asks for with the hold plates discharged.
+
+## Top-cell nets aliased the LO2 pins
+The first sleep run drew 3.3 mA. The top cell named the delayed LO2 nets `lo2ip` and so on, and
+SPICE names are case-insensitive, so they were the LO2IP to LO2QN pins themselves. The vdelay
+outputs drove the 50 ohm LO2 sources. The nets are now `quadip` to `quadqn`, and every cell was
+checked for a net that differs from a port only in case (detmix had `trk` beside `TRK`, now `trk_on`).
+
+## Delay cell control pair out of headroom
+The PMOS diodes in the vdelay control path sat at 0.57 to 0.77 V because the PMOS threshold is about
+1.0 V. The control pair went into triode and one tail fell to 0.13 V at 0.2 V of control. The diodes
+now take their gate 0.6 V below their drain (60 kohm and a 10 uA sink whose current is returned
+before the tail mirrors), and the control pair uses low-threshold devices.
+
+## Delay range lopsided
+Blending the fast and slow paths through one output pole compresses one direction, so each cell
+gives -7.6 and +5.6 deg at 0.4 V of control. A tail bias favouring the slow path made it worse. The
+I/Q difference is odd in the control and comes out symmetric, so the cell was kept.
+
+## Auxiliary output glitches at commutation
+Four notches per LO2 period put several zero crossings on each Vaux edge. A 50 fF capacitor across
+AUXP-AUXN and the Miller capacitors of the CMFB remove them, at the cost of 31 deg of lag at
+14.8 MHz, which counts in the skew phi.
+
+## Auxiliary CMFB margin 39 deg
+The level-shift resistor of the CMFB added a pole. A 100 fF bypass across it and 100 fF Miller
+capacitors from each output to the load gate give 68 deg. Without the Miller capacitors the loop is
+unstable.
+
+## Detection mixer bias slow to start
+The reference stayed near 0 V for about 100 ns after EN because a 10 uA diode drove the large gates
+of the folding sources. The references now have their own short-channel diode and shorter NMOS
+mirrors.
+
+## Input bias reference crept for 300 ns
+The detmix input bias resistors shared the 1.1 V reference and loaded it with the 1 pF coupling
+capacitors. The input gates now have their own copy of the reference, and RSTH precharges them so
+that the IF common-mode step at wake-up cannot pull them below 0 V.
+
+## Folded-cascode output resistance too low
+With the PMOS folding source at only 0.2 V of Vds, R_out was 3 Mohm and G_det times R_out was under
+1000. The folding point was raised and the devices lengthened (8.2 Mohm, 1590).
+
+## Detection CMFB out of range under mismatch
+In one mismatch sample the output common mode reached 1.27 V and the residual drifted. The whole
+NMOS load is now under CMFB control, with a long-channel CMFB pair.
+
+## Offset loop too slow against the chopped ripple
+One of ten mismatch samples gave no positive current change for the in-phase tone. A shorter
+degeneration resistor gives the sense pair more gm.
+
+## Block bench title lines
+`make block` puts the model file ahead of the bench, so the bench's title line became a netlist
+line. Block benches start their first line with `*`.
