@@ -11,7 +11,8 @@ vclk clk 0 pulse(0 {vdd} 5n 0.5n 0.5n 15.125n 31.25n)
 
 * SEQUENCER
 .model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_seq.vvp"]
-.model to_logic adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=20p fall_delay=20p)
+* One threshold: between two thresholds the bridge outputs X, and 0-X-1 is two rising edges.
+.model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 abr_in [clk rstn en] [dclk drstn den] to_logic
 aseq [dclk drstn den] [denrx dencal doc dtrk drsth dcalreq dready] seq_model
@@ -31,8 +32,7 @@ xload ifp ifn if_load
 set num_threads=1
 
 * ngspice cuts trtol to 1 for the whole circuit once an XSPICE device is present, which
-* slows this run about 1.7 times. The usual 7 is restored, and the 100 ps maximum step
-* keeps the bridges from missing clock edges.
+* slows this run about 1.7 times, so the usual 7 is restored.
 set xtrtol=7
 save v(ifp) v(ifn) v(xdut.vcp) v(xdut.vcn) v(ready) v(trk)
 

@@ -13,11 +13,13 @@ The rfmix tail current is 1.27 mA at ss, 1.62 V, -40 C against 1.16 mA at tt. Th
 one 2 um finger while the tail uses 7.85 um fingers, and the kit's narrow-width threshold term follows
 the finger width. The ratio was trimmed at tt only. Corners are not closed yet.
 
-## Sequencer missed clock edges in d_cosim
-With a 1 ns maximum time step, the d_cosim sequencer counted 45 cycles of CAL instead of 56 in a
-bench with no fast analog nodes. The adc_bridge sees the clock only at analog time points, so some
-edges were lost. Every bench that runs `wake_seq` sets a maximum time step of 25 ps, at which the
-counts match Icarus alone.
+## Sequencer ran twice as fast in d_cosim
+The first closed-loop wake-up raised READY at 1.29 us instead of 2.54 us, and a d_cosim probe
+without the macro counted 45 CAL cycles instead of 56. The adc_bridge on CLK had separate low and
+high thresholds, and between them it outputs X. Whenever an analog time point fell inside the clock
+edge, the sequencer saw 0 to X to 1, which Verilog counts as two rising edges, so the count depended
+on the time step. The bridge now has one threshold at half the supply, and OC, TRK and READY then
+rise on the cycles that Icarus alone gives.
 
 ## ngspice crashed on .ic beside d_cosim
 ngspice 45 stops with a segmentation fault when a deck with a d_cosim instance has an `.ic` or
