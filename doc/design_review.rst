@@ -117,8 +117,8 @@ The second review's cases, against the design as it stands:
      - moderate
      - Both filters, tau of at least 100 ns at ff_cold, and the worst-phase beat in the
        model-calibrated control at every corner.
-     - detmix has the input low-pass (a pole near 55 MHz) and the offset loop's output capacitors.
-       The model's beat term and the tau bound at ff_cold are not built yet.
+     - detmix has the input low-pass (a pole near 55 MHz), and selfcal holds 55.2 dB at tt. The
+       model's beat term and the tau bound at ff_cold are not built yet.
    * - C5
      - A 50 ns window is not a whole number of 67.6 ns LO periods, so a 5 mV chopped offset reads
        as 1.8 mV of DC and the transconductance reads up to 12 % low.

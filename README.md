@@ -27,12 +27,38 @@ opens the track switches, powers the calibration paths down and raises READY.
 
 ## Results
 
-Every figure is from a transistor-level schematic simulation with ngspice on the kit's typical
-models (tt, 1.8 V, 27 C) with estimated wire loads, and names the run that made it. Nothing has been
-drawn or extracted yet. Other corners are run by `signoff run` but the blocks are not yet sized for
-them, and the open rows are in `signoff/pending`.
+Every figure is from a transistor-level schematic simulation in ngspice with estimated wire loads.
+Nothing has been drawn or extracted yet. The blocks were sized at typical (tt, 1.8 V, 27 C), and
+`signoff run` also runs them at the locked corners (ss_cold: ss, 1.62 V, -40 C; ss_hot: ss, 1.62 V,
+105 C; ff_cold: ff, 1.98 V, -40 C), which are not closed yet.
 
-RESULTS_TABLE
+The figures below come from one whole `signoff run signoff/daeweavercal.toml` on a clean clone
+(its report is `build/signoff/daeweavercal/report.json`). `make wakeup` ran the same selfcal bench
+alone and gave the same 55.2 dB, with READY at 2.54 us and the held control at 115 mV
+(`runs/wakeup.csv`). Before calibration the bench's 4 deg LO2 error and 0.5 % gain error give about
+29 dB by IRR = 4/(theta^2 + delta^2). That figure is computed, not simulated.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | bench | source |
+|---|---|---|---|---|---|---|---|
+| held rejection after a full wake-up (selfcal) | >= 42 dB | 55.2 dB | | | | selfcal | schematic |
+| calibrated rejection at the model-calibrated control (irr) | >= 42 dB | 52.5 dB | 53.9 dB | 48.6 dB | 51.3 dB | irr | schematic |
+| conversion gain | >= 6 dB | 14.7 dB | 17.2 dB | 14.2 dB | 14.2 dB | irr | schematic |
+| I/Q correction range at 115 MHz | >= 6 deg | 16.2 deg | 20.7 deg | 21.3 deg | 11.7 deg | delay | schematic |
+| residual phase after offset cancellation, \|mean\| + 3 sigma of 30 samples | <= 0.8 deg | 0.50 deg | | | | offset | schematic |
+| receive-mode power | <= 11 mW | 8.47 mW | | | | power | schematic |
+| power-down current | <= 2 uA | 0.0022 uA | | | | sleep | schematic |
+| auxmix CMFB phase margin | >= 45 deg | 68.2 deg | 66.6 deg | 72.3 deg | 65.4 deg | stab_aux | schematic |
+| detmix CMFB phase margin | >= 45 deg | 82.2 deg | 82.1 deg | 107.9 deg | 81.5 deg | stab_det | schematic |
+| detmix offset-loop phase margin | >= 45 deg | 77.0 deg | 76.6 deg | 151.9 deg | 77.1 deg | stab_det | schematic |
+
+The stretch row (48 dB at typical) is met by irr at 52.5 dB. The model rows (wake-up time, hold
+rejection, loop margin and the model's agreement with the transistors) and the sequencer's bench,
+reset test and flow are not built yet and stand in `signoff/pending`.
+
+At ss_hot the detmix folded cascode runs out of headroom, so its offset and common-mode loops keep a
+DC gain of only about 1 to 4. Their phase margins there pass the rows but say little, and no row
+yet runs the closed loop at that corner. The track switches also have less than the planned 0.15 V
+of overdrive at ss_cold. Both are listed under `corners` in `signoff/pending`.
 
 ## Getting started
 

@@ -78,3 +78,19 @@ degeneration resistor gives the sense pair more gm.
 ## Block bench title lines
 `make block` puts the model file ahead of the bench, so the bench's title line became a netlist
 line. Block benches start their first line with `*`.
+
+## Detection mixer out of headroom at ss_hot (open)
+At ss, 1.62 V, 105 C the PMOS cascodes of the detmix folded cascode leave saturation, and the DC
+loop gain of the offset loop falls to 1.1 and that of the CMFB to about 3.5 in stab_det. The phase
+margins there pass their rows but mean little. A wider-swing cascode bias is needed. It is listed
+under corners in `signoff/pending`.
+
+## Track switches short of overdrive at ss_cold (open)
+A plain transmission gate cannot give 0.15 V of overdrive near the 1.1 V control common mode at ss,
+1.62 V, -40 C, because the NMOS and PMOS thresholds add to about 1.77 V. R_on is 27 to 36 kohm at
+0.9 to 1.0 V there, against about 1.4 kohm at typical. A bootstrapped switch or another control
+common mode is needed. It is listed under corners in `signoff/pending`.
+
+## Short PMOS stopped ngspice
+A pfet_01v8 of W = 1 um and L = 0.25 um stops ngspice with a fatal model error (no model bin). The
+detmix CMFB and reset-buffer devices use L = 0.2 um.
