@@ -60,6 +60,12 @@ DC gain of only about 1 to 4. Their phase margins there pass the rows but say li
 yet runs the closed loop at that corner. The track switches also have less than the planned 0.15 V
 of overdrive at ss_cold. Both are listed under `corners` in `signoff/pending`.
 
+Two bench details bear on these figures. The top cell's `iq_gain_err` lengthens the I-path rfmix
+load resistors by half of it and shortens the Q-path ones by the other half, so the bench's 0.5 %
+becomes about 0.45 % of resistance once the resistors' fixed contact heads are counted. The detmix
+cell holds three 0 V sources that are plain wires in every simulation and serve as the stab_det
+bench's loop-breaking points.
+
 ## Getting started
 
 The project needs the tools of this machine: ngspice 45 with d_cosim and Icarus Verilog (ivlng),
