@@ -7,7 +7,7 @@ CONFIG := signoff/daeweavercal.toml
 
 MODEL_LIB := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
 
-.PHONY: all rtl wakeup test signoff bench block clean
+.PHONY: all rtl wakeup wakeup-mismatch test signoff bench block crossed clean
 
 all: rtl
 
@@ -18,6 +18,18 @@ $(BUILD)/rtl/wake_seq.vvp: rtl/wake_seq.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
+# DETECTION MIXER LAYOUT
+# Magic draws detmix into build/layout/detmix.gds. Its input is /dev/null so that a Tcl error ends
+# the run instead of leaving Magic at its prompt.
+.PHONY: layout
+layout:
+	mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/detmix.gds
+	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/detmix.tcl \
+	  < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	test -s $(BUILD)/layout/detmix.gds
+
 # MAIN JOB
 # One closed-loop wake-up on transistors at typical, recorded in runs/wakeup.csv.
 wakeup: rtl
@@ -26,6 +38,26 @@ wakeup: rtl
 	$(PYTHON) -m measure.record $(BUILD)/wakeup.log selfcal tt \
 	  "signoff sim $(CONFIG) selfcal --corner tt" > $(BUILD)/wakeup.csv
 	mv $(BUILD)/wakeup.csv runs/wakeup.csv
+
+# MISMATCH WAKE-UPS
+# Eight fixed mismatch seeds of the whole macro at typical, run in parallel.
+MISMATCH_SAMPLES := 8
+wakeup-mismatch: rtl
+	mkdir -p $(BUILD)
+	signoff sim $(CONFIG) selfcal --corner tt --samples $(MISMATCH_SAMPLES) 2>&1 | tee $(BUILD)/wakeup_mismatch.log
+	$(PYTHON) -m measure.mismatch $(BUILD)/signoff/daeweavercal.sim.selfcal/spec/selfcal tt \
+	  "signoff sim $(CONFIG) selfcal --corner tt --samples $(MISMATCH_SAMPLES)" \
+	  irr_db image_mv wanted_mv vc_held_mv vcm_held_mv ready_us ripple_peak_mv > $(BUILD)/wakeup_mismatch.csv
+	mv $(BUILD)/wakeup_mismatch.csv runs/wakeup_mismatch.csv
+
+# CROSSED CORNERS
+# Every block's shortest bench at the three crossed corners, recorded in runs/crossed.csv.
+crossed:
+	mkdir -p $(BUILD)
+	signoff sim benches/crossed/crossed.toml rfmix ifmix bias delay stab_aux stab_det \
+	  --corner ss_cold_low,ff_hot_1v62,ff_cold_high -j 2 --out $(BUILD)/crossed 2>&1 | tee $(BUILD)/crossed.log
+	$(PYTHON) -m measure.crossed benches/crossed/crossed.toml $(BUILD)/crossed.log runs/crossed.csv \
+	  "signoff sim benches/crossed/crossed.toml rfmix ifmix bias delay stab_aux stab_det --corner ss_cold_low,ff_hot_1v62,ff_cold_high -j 2"
 
 # TESTS
 test:

@@ -54,5 +54,6 @@ echo "vc_held_mv = $&vc_held_mv"
 echo "vcm_held_mv = $&vcm_held_mv"
 wrdata if.txt vif
 wrdata control.txt vcd
+wrdata trk.txt v(trk)
 .endc
 .end

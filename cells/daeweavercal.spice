@@ -6,9 +6,11 @@
 xbias IREF ENRX ENCAL ib_rfi ib_rfq ib_if ib_di ib_dq ib_aux ib_det VDD VSS bias
 
 * RF MIXERS
-* A positive iq_gain_err lengthens the I load and shortens the Q load by half of it each.
-xrfi RFP RFN LO1IP LO1IN if1ip if1in ib_rfi ENRX VDD VSS rfmix gain_trim={iq_gain_err/2}
-xrfq RFP RFN LO1QP LO1QN if1qp if1qn ib_rfq ENRX VDD VSS rfmix gain_trim={-iq_gain_err/2}
+* A positive iq_gain_err makes the I path's first-IF amplitude larger than the Q path's by
+* that fraction. The load lengths move 1.25 times as much, because the contact heads and the
+* output's own resistance take about a fifth of a length change (irr prints the ratio).
+xrfi RFP RFN LO1IP LO1IN if1ip if1in ib_rfi ENRX VDD VSS rfmix gain_trim={iq_gain_err*0.625}
+xrfq RFP RFN LO1QP LO1QN if1qp if1qn ib_rfq ENRX VDD VSS rfmix gain_trim={-iq_gain_err*0.625}
 
 * LO2 DELAY CELLS
 * The Q cell takes the control the other way round.

@@ -4,12 +4,45 @@ import math
 
 import numpy as np
 
-WANTED_BASIS_HZ = (15e6, 100e6, 115e6, 130e6, 215e6)
-IMAGE_BASIS_HZ = (14.8e6, 100.2e6, 115e6, 129.8e6, 215.2e6)
+LO2_HZ = 115e6
+WANTED_FIRST_IF_HZ = 100e6
+IMAGE_FIRST_IF_HZ = 100.2e6
+
+# Grid for the fit. Halving it moves a held-state result by well under 2 %.
+GRID_STEP = 10e-12
+
+# Products of the first IF and LO2 up to these orders, below this frequency
+FIRST_IF_ORDER = 2
+LO2_ORDER = 7
+HIGHEST_HZ = 800e6
+CLOSEST_HZ = 1e6
 
 
 class FitError(ValueError):
     pass
+
+
+def mixing_products(first_if_hz, lo2_hz, first_if_order=FIRST_IF_ORDER, lo2_order=LO2_ORDER,
+                    highest_hz=HIGHEST_HZ):
+    """Every |m*f1 + n*f2| in the band, lowest first, one entry per frequency.
+
+    The IF carries the wanted or image tone at |f1 - f2|, the sum product at f1 + f2,
+    the third-harmonic products at 3 f2 -+ f1 (244.8 MHz in the image run) and the
+    feedthrough of both inputs, so all of them stand in the basis.
+    """
+    found = []
+    for m in range(first_if_order + 1):
+        for n in range(-lo2_order, lo2_order + 1):
+            frequency = abs(m * first_if_hz + n * lo2_hz)
+            if frequency < CLOSEST_HZ or frequency > highest_hz:
+                continue
+            if all(abs(frequency - other) >= CLOSEST_HZ for other in found):
+                found.append(frequency)
+    return tuple(sorted(found))
+
+
+WANTED_BASIS_HZ = mixing_products(WANTED_FIRST_IF_HZ, LO2_HZ)
+IMAGE_BASIS_HZ = mixing_products(IMAGE_FIRST_IF_HZ, LO2_HZ)
 
 
 def resample(time, value, start, stop, step):
@@ -22,6 +55,8 @@ def resample(time, value, start, stop, step):
         raise FitError("waveform is empty or holds non-finite samples")
     if np.any(np.diff(time) < 0):
         raise FitError("time is not monotonic")
+    if step <= 0:
+        raise FitError("grid step must be positive")
     if start < time[0] or stop > time[-1] or stop <= start:
         raise FitError(f"window {start:g}..{stop:g} s is outside the waveform "
                        f"{time[0]:g}..{time[-1]:g} s")
@@ -29,11 +64,13 @@ def resample(time, value, start, stop, step):
     return grid, np.interp(grid, time, value)
 
 
-def fit(time, value, frequencies):
-    """Amplitude and phase of each tone, with a DC term.
+def fit(time, value, frequencies, trend_order=2):
+    """Amplitude and phase of each tone, beside a polynomial trend.
 
-    Returns a dict {frequency: (amplitude, phase_rad)} and the DC level,
-    for value = dc + sum(a_k cos(2 pi f_k t + phi_k)).
+    Returns a dict {frequency: (amplitude, phase_rad)} and the mean level, for
+    value = trend(t) + sum(a_k cos(2 pi f_k t + phi_k)). The trend takes the slow
+    settling of the output common mode, which would otherwise leak into a tone that
+    has only a few periods in the window.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -41,7 +78,12 @@ def fit(time, value, frequencies):
         raise FitError("no frequency to fit")
     if len(set(frequencies)) != len(frequencies):
         raise FitError("a frequency is listed twice")
-    columns = [np.ones_like(time)]
+    span = time[-1] - time[0]
+    if span <= 0:
+        raise FitError("the window holds no time")
+    scaled = 2 * (time - time[0]) / span - 1
+    columns = [np.polynomial.legendre.legval(scaled, [0] * order + [1])
+               for order in range(trend_order + 1)]
     for frequency in frequencies:
         omega = 2 * math.pi * frequency
         columns += [np.cos(omega * time), np.sin(omega * time)]
@@ -52,15 +94,16 @@ def fit(time, value, frequencies):
     if rank < basis.shape[1]:
         raise FitError("basis is singular over this window")
     tones = {}
+    offset = trend_order + 1
     for index, frequency in enumerate(frequencies):
-        c = coefficients[1 + 2 * index]
-        s = coefficients[2 + 2 * index]
+        c = coefficients[offset + 2 * index]
+        s = coefficients[offset + 2 * index + 1]
         tones[frequency] = (math.hypot(c, s), math.atan2(-s, c))
     return tones, coefficients[0]
 
 
-def amplitude(time, value, frequency, basis, start, stop, step=0.1e-9):
-    """Amplitude of one tone fitted with its run's own spurs."""
+def amplitude(time, value, frequency, basis, start, stop, step=GRID_STEP):
+    """Amplitude of one tone fitted with its run's own products."""
     if frequency not in basis:
         raise FitError(f"{frequency:g} Hz is not in the fit basis")
     grid, sampled = resample(time, value, start, stop, step)
