@@ -8,22 +8,36 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure.offset import (TONE_MV, hold_capacitance, integration_current,  # noqa: E402
-                            parse_figures, residual_degrees)
+from measure.offset import TONE_MV, parse_figures, ramp_rate, residual_degrees  # noqa: E402
 
 F_LO = 14.8e6
 PERIOD = 1.0 / F_LO
-EDGE = 3e-9
+
+# AUXILIARY OUTPUT AT THE DETMIX LO PORT
+# From benches/blocks/detmix_lodrive.sp: each side swings from about VDD-1.08 V to VDD-0.12 V
+# with 14 ns 10-90 % edges and about 10 kohm of output impedance at every corner.
+LO_HIGH_BELOW_VDD = 0.12
+LO_LOW_BELOW_VDD = 1.08
+EDGE = 17.5e-9
+LO_ROUT = 10e3
 
 # WAKE-UP TIMING
 # BIAS from 1 ns, OC from 251 ns with S1-S2 opening at 563.5 ns, TRK from 626 ns
 T_OC_END = 563.5e-9
 T_TRACK = 626e-9
-T_RESIDUAL = 660e-9
+
+# The residual window opens 200 ns into TRK, once the charge shared between the output capacitors
+# and the plates through the loop-pole resistors (about 35 ns) has settled.
+T_RESIDUAL = 826e-9
+
+
+def lo_levels(vdd):
+    return round(vdd - LO_HIGH_BELOW_VDD, 4), round(vdd - LO_LOW_BELOW_VDD, 4)
 
 
 def deck_text(env, lo_delay):
     vdd = float(env["SIGNOFF_VDD"])
+    lo_high, lo_low = lo_levels(vdd)
     reference = lo_delay + EDGE / 2
     residual_end = T_RESIDUAL + 2 * PERIOD
     # the tone starts on a zero crossing in phase with the auxiliary tone, one period before its window
@@ -44,19 +58,23 @@ voc oc 0 PWL(0 0 251n 0 251.2n {vdd} {T_OC_END * 1e9:.4f}n {vdd} {T_OC_END * 1e9
 vtrk trk 0 PWL(0 0 {T_TRACK * 1e9:.4f}n 0 {T_TRACK * 1e9 + 0.2:.4f}n {vdd})
 
 * auxiliary tone, its phase against the opening of S1-S2 drawn from the seed
-vlop lops 0 PULSE(1.0 1.4 {lo_delay:.6e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})
-vlon lons 0 PULSE(1.4 1.0 {lo_delay:.6e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})
-rlop lops lop 1k
-rlon lons lon 1k
-clop lop 0 50f
-clon lon 0 50f
+vlop lops 0 PULSE({lo_low} {lo_high} {lo_delay:.6e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})
+vlon lons 0 PULSE({lo_high} {lo_low} {lo_delay:.6e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})
+rlop lops lop {LO_ROUT}
+rlon lons lon {LO_ROUT}
+clop lop 0 15f
+clon lon 0 15f
 
-* input held at zero difference, then a small in-phase tone
+* IF output at the ifmix load (900 ohm a side, VDD-0.45 V) with the next stage's 10 kohm and 2 pF,
+* held at zero difference, then a small in-phase tone
 btone tone 0 V = {TONE_MV * 1e-3}*sin(2*pi*{F_LO}*(time-{reference:.6e}))*u(time-{tone_on:.6e})
-binp inps 0 V = 1.35 + 0.5*v(tone)
-binn inns 0 V = 1.35 - 0.5*v(tone)
-rinp inps inp 1k
-rinn inns inn 1k
+binp inps 0 V = {vdd - 0.45:.4f} + 0.5*v(tone)
+binn inns 0 V = {vdd - 0.45:.4f} - 0.5*v(tone)
+rinp inps inp 900
+rinn inns inn 900
+rload inp inn 10k
+cloadp inp 0 2p
+cloadn inn 0 2p
 cvcp vcp 0 20f
 cvcn vcn 0 20f
 
@@ -102,22 +120,19 @@ def main():
         sys.exit(f"offset: ngspice failed with code {result.returncode}")
 
     try:
-        with open(env["SIGNOFF_NETLIST"]) as handle:
-            capacitance = hold_capacitance(handle.read())
         values = parse_figures(log, ["vd_res_start", "vd_res_end", "vd_tone_start", "vd_tone_end"])
         window = 2 * PERIOD
-        current_residual = integration_current(capacitance, values["vd_res_start"],
-                                               values["vd_res_end"], window)
-        current_tone = integration_current(capacitance, values["vd_tone_start"],
-                                           values["vd_tone_end"], window)
-        residual = residual_degrees(current_residual, current_tone)
-    except (OSError, ValueError) as error:
+        rate_residual = ramp_rate(values["vd_res_start"], values["vd_res_end"], window)
+        rate_tone = ramp_rate(values["vd_tone_start"], values["vd_tone_end"], window)
+        residual = residual_degrees(rate_residual, rate_tone)
+    except ValueError as error:
         sys.exit(f"offset: {error}")
 
     # details go to stderr so the residual is the only figure
-    print(f"LO delay {lo_delay * 1e9:.3f} ns, CH {capacitance * 1e12:.4f} pF, "
-          f"residual current {current_residual * 1e9:.3f} nA, "
-          f"tone current {(current_tone - current_residual) / TONE_MV * 1e9:.3f} nA per mV",
+    lo_high, lo_low = lo_levels(float(env["SIGNOFF_VDD"]))
+    print(f"LO {lo_low}-{lo_high} V through {LO_ROUT / 1e3:.0f} kohm, delay {lo_delay * 1e9:.3f} ns, "
+          f"residual slope {rate_residual * 1e-3:.3f} mV/us, "
+          f"tone slope {(rate_tone - rate_residual) / TONE_MV * 1e-3:.3f} mV/us per mV",
           file=sys.stderr)
     print(f"residual_deg = {residual:.5f}")
 

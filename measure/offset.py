@@ -2,67 +2,39 @@
 
 import re
 
-K_IF_MV_PER_DEG = 2.0  # image residual at the IF per degree of I/Q phase error, typical
+# The simulated typical IF wanted tone is 216.5 mV, so k_if = 216.5 mV * pi / 360 = 1.89 mV/deg.
+# The constant stays below it so that the residual is never read low.
+K_IF_MV_PER_DEG = 1.85
 TONE_MV = 1.0  # in-phase test tone, differential amplitude
 
-# cap_mim_m3_1 at the typical corner
-MIM_AREA_F_PER_UM2 = 2.00e-15
-MIM_PERIMETER_F_PER_UM = 0.19e-15
+
+def ramp_rate(v_start, v_end, duration):
+    """Slope of the differential control VCP-VCN over one window, in V/s."""
+    if duration <= 0:
+        raise ValueError(f"window must be positive, got {duration}")
+    return (v_end - v_start) / duration
 
 
-def mim_capacitance(width_um, length_um):
-    """Capacitance of one cap_mim_m3_1 instance in farads."""
-    if width_um <= 0 or length_um <= 0:
-        raise ValueError(f"capacitor size must be positive, got w={width_um} l={length_um}")
-    return (MIM_AREA_F_PER_UM2 * width_um * length_um
-            + MIM_PERIMETER_F_PER_UM * 2.0 * (width_um + length_um))
+def residual_degrees(rate_residual, rate_with_tone, tone_mv=TONE_MV, k_if=K_IF_MV_PER_DEG):
+    """Residual offset referred to the input and then to I/Q phase.
 
-
-def hold_capacitance(netlist):
-    """Capacitance of the hold capacitor on VCP, read from the detmix subcircuit."""
-    body = re.search(r"^\s*\.subckt\s+detmix\b(.*?)^\s*\.ends", netlist,
-                     re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if body is None:
-        raise ValueError("no detmix subcircuit in the netlist")
-    for line in body.group(1).splitlines():
-        fields = line.split()
-        if len(fields) < 4 or not fields[0].upper().startswith("X"):
-            continue
-        if "cap_mim_m3_1" not in line or fields[1].upper() != "VCP":
-            continue
-        size = dict(re.findall(r"\b([wl])\s*=\s*([0-9.eE+-]+)", line, re.IGNORECASE))
-        size = {key.lower(): value for key, value in size.items()}
-        if "w" not in size or "l" not in size:
-            raise ValueError(f"hold capacitor without w and l: {line.strip()}")
-        return mim_capacitance(float(size["w"]), float(size["l"]))
-    raise ValueError("no cap_mim_m3_1 on VCP in detmix")
-
-
-def integration_current(capacitance, v_start, v_end, duration):
-    """Current that moves the differential control VCP-VCN from v_start to v_end."""
-    if capacitance <= 0 or duration <= 0:
-        raise ValueError("capacitance and duration must be positive")
-    return capacitance * (v_end - v_start) / duration
-
-
-def residual_degrees(current_residual, current_with_tone, tone_mv=TONE_MV,
-                     k_if=K_IF_MV_PER_DEG):
-    """Residual offset current referred to the input and then to I/Q phase.
-
-    current_with_tone is measured with the in-phase tone applied on top of the
-    residual, so the tone's own current is the difference of the two.
+    Both rates are taken on the same hold plates, so the capacitance cancels in their ratio.
+    rate_with_tone is measured with the in-phase tone on top of the residual, so the tone's own
+    part is the difference of the two.
     """
-    per_mv = (current_with_tone - current_residual) / tone_mv
+    if tone_mv <= 0 or k_if <= 0:
+        raise ValueError("tone amplitude and k_if must be positive")
+    per_mv = (rate_with_tone - rate_residual) / tone_mv
     if per_mv <= 0:
-        raise ValueError(f"in-phase tone gave no positive current change ({per_mv:.3e} A/mV)")
-    return current_residual / per_mv / k_if
+        raise ValueError(f"in-phase tone gave no positive change of slope ({per_mv:.3e} V/s per mV)")
+    return rate_residual / per_mv / k_if
 
 
 def parse_figures(text, names):
     """Values printed as 'name = number' by ngspice, for each of the given names."""
     values = {}
     for name in names:
-        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
         if match is None:
             raise ValueError(f"missing value: {name}")
         try:

@@ -4,7 +4,7 @@
 .param vdd=1.8
 .param flo=14.8e6
 .param tlo={1/flo}
-.param tref=6.5e-9
+.param tref=13.75e-9
 .param amp=0.01
 
 * SUPPLY AND BIAS
@@ -19,28 +19,28 @@ Voc oc 0 PWL(0 0 251n 0 251.2n {vdd} 563.5n {vdd} 563.7n 0)
 Vtrk trk 0 PWL(0 0 626n 0 626.2n {vdd})
 
 * AUXILIARY TONE
-* 0.8 V differential peak to peak at 1.2 V, 3 ns edges, fundamental in sine phase from tref
-Vlop lops 0 PULSE(1.0 1.4 5n 3n 3n {tlo/2-3n} {tlo})
-Vlon lons 0 PULSE(1.4 1.0 5n 3n 3n {tlo/2-3n} {tlo})
-Rlop lops lop 1k
-Rlon lons lon 1k
-Clop lop 0 50f
-Clon lon 0 50f
+* auxmix output levels, edges and impedance from detmix_lodrive.sp, fundamental in sine phase from tref
+Vlop lops 0 PULSE({vdd-1.08} {vdd-0.12} 5n 17.5n 17.5n {tlo/2-17.5n} {tlo})
+Vlon lons 0 PULSE({vdd-0.12} {vdd-1.08} 5n 17.5n 17.5n {tlo/2-17.5n} {tlo})
+Rlop lops lop 10k
+Rlon lons lon 10k
+Clop lop 0 15f
+Clon lon 0 15f
 
 * INPUT
 * in phase from 13 to 18 LO periods after tref, in quadrature from 18 to 22
 Bvd vd 0 V = {amp}*sin(2*pi*flo*(time-tref))*u(time-tref-13*tlo)*u(tref+18*tlo-time)
 + - {amp}*cos(2*pi*flo*(time-tref))*u(time-tref-18*tlo)*u(tref+22*tlo-time)
-Binp inps 0 V = 1.35 + 0.5*v(vd)
-Binn inns 0 V = 1.35 - 0.5*v(vd)
-Rinp inps inp 1k
-Rinn inns inn 1k
+Binp inps 0 V = {vdd-0.45} + 0.5*v(vd)
+Binn inns 0 V = {vdd-0.45} - 0.5*v(vd)
+Rinp inps inp 900
+Rinn inns inn 900
 
 * CLAMP
 * holds the plates at the control common mode during tracking so the pin currents can be read
 * a 0.2 V differential step from 1500 ns gives the output resistance
-Vclp clps 0 PWL(0 1.1 1500n 1.1 1501n 1.2)
-Vcln clns 0 PWL(0 1.1 1500n 1.1 1501n 1.0)
+Vclp clps 0 PWL(0 {0.615*vdd} 1500n {0.615*vdd} 1501n {0.615*vdd+0.1})
+Vcln clns 0 PWL(0 {0.615*vdd} 1500n {0.615*vdd} 1501n {0.615*vdd-0.1})
 Vcls cls 0 PWL(0 0 600n 0 601n 1)
 Sclp vcp clps cls 0 clamp
 Scln vcn clns cls 0 clamp
