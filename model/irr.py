@@ -13,7 +13,7 @@ from measure import tonefit
 from model import spice
 from model.control import ControlError, calibrated_control
 
-CONTROL_CM_RATIO = 0.61
+CONTROL_CM_RATIO = 8 / 13  # detmix reference string
 CONTROL_PROBE = 0.2
 LO2_ERROR_DEG = 4
 SOURCE_AMPLITUDE = 40e-3
