@@ -5,9 +5,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/daeweavercal.toml
 
-MODEL_LIB := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
-
-.PHONY: all rtl wakeup wakeup-mismatch test signoff bench block crossed clean
+.PHONY: all rtl wakeup wakeup-mismatch test signoff bench block crossed track-ron clean
 
 all: rtl
 
@@ -54,10 +52,10 @@ wakeup-mismatch: rtl
 # Every block's shortest bench at the three crossed corners, recorded in runs/crossed.csv.
 crossed:
 	mkdir -p $(BUILD)
-	signoff sim benches/crossed/crossed.toml rfmix ifmix bias delay stab_aux stab_det \
+	signoff sim benches/crossed/crossed.toml rfmix ifmix bias mainpath delay stab_aux stab_det \
 	  --corner ss_cold_low,ff_hot_1v62,ff_cold_high -j 2 --out $(BUILD)/crossed 2>&1 | tee $(BUILD)/crossed.log
 	$(PYTHON) -m measure.crossed benches/crossed/crossed.toml $(BUILD)/crossed.log runs/crossed.csv \
-	  "signoff sim benches/crossed/crossed.toml rfmix ifmix bias delay stab_aux stab_det --corner ss_cold_low,ff_hot_1v62,ff_cold_high -j 2"
+	  "signoff sim benches/crossed/crossed.toml rfmix ifmix bias mainpath delay stab_aux stab_det --corner ss_cold_low,ff_hot_1v62,ff_cold_high -j 2"
 
 # TESTS
 test:
@@ -72,16 +70,18 @@ signoff: rtl
 bench: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# BLOCK BENCHES
-# make block BENCH=benches/blocks/rfmix.sp CORNER=tt
-$(BUILD)/lib/$(CORNER).sp:
-	mkdir -p $(dir $@)
-	printf '* models at $(CORNER)\n.lib $(MODEL_LIB) $(CORNER)\n' > $@
+# TRACK SWITCH ON-RESISTANCE AT SS_COLD
+track-ron:
+	signoff sim benches/blocks/blocks.toml track_ron --corner ss_cold
+	$(PYTHON) -m measure.sweep $(BUILD)/signoff/blocks.sim.track_ron/spec/track_ron/ss_cold/run.log \
+	  "vc_v,ron_vcp_kohm,ron_vcn_kohm,vov_nmos_v,vov_pmos_v" ss_cold \
+	  "signoff sim benches/blocks/blocks.toml track_ron --corner ss_cold" > $(BUILD)/track_ss_cold.csv
+	mv $(BUILD)/track_ss_cold.csv runs/track_ss_cold.csv
 
-block: $(BUILD)/lib/$(CORNER).sp
-	mkdir -p $(BUILD)/blocks/$(notdir $(basename $(BENCH)))
-	cd $(BUILD)/blocks/$(notdir $(basename $(BENCH))) && \
-	  ngspice -b $(abspath $(BUILD)/lib/$(CORNER).sp) $(abspath $(BENCH))
+# BLOCK BENCHES
+# make block BENCH=track_ron CORNER=ss_cold
+block: rtl
+	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
 
 clean:
 	rm -rf $(BUILD)

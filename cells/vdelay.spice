@@ -11,8 +11,14 @@ XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 XMB1 PB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMT1 TS1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=1 nf=6 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 130 uA first slow pair
-XMC7 CS7 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA
-XMC8 CS8 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA
+
+* CONTROL TAIL BIAS
+* The control tails run at a quarter of the unit density from a diode of their own. At the
+* plates' extremes the cut-off side's tail sits 0.42 V (20 uA in XRDEG) below the other source.
+XMP2 NB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
+XMB2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC7 CS7 NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA
+XMC8 CS8 NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA
 
 * INPUT GATE BIAS
 * replica of a pair device at its own current density over 0.3 V of tail headroom
@@ -27,10 +33,10 @@ XRBN VGB GN VSS sky130_fd_pr__res_high_po w=0.35 l=49.2
 * CONTROL PAIR
 * Split tails with a degeneration resistor keep the steering linear over 0.8 V of control.
 * VCP above VCN moves tail current to the slow path and delays the output.
-* lvt pair keeps the split tails saturated with one gate at 0.9 V
+* lvt pair keeps the split tails saturated with the plates 0.3 V either side of 0.61 VDD
 XM7 D7 VCP CS7 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM8 D8 VCN CS8 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRDEG CS7 CS8 VSS sky130_fd_pr__res_high_po w=0.35 l=17 $ 17.9k
+XRDEG CS7 CS8 VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 21k, about 16 deg/V per cell at tt
 
 * CONTROL MIRRORS
 * The PMOS diodes take their gates 0.6 V below their drains, so the control pair stays
@@ -59,7 +65,7 @@ XM1 SN GP TS1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.
 XM2 SP GN TS1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR1P S1 SP VSS sky130_fd_pr__res_high_po w=1.41 l=18.73 $ 4.6k
 XR1N S1 SN VSS sky130_fd_pr__res_high_po w=1.41 l=18.73
-XR1C VDD S1 VSS sky130_fd_pr__res_high_po w=1.41 l=7.16 $ 1.93k, drops the gate level of the second pair
+XR1C VDD S1 VSS sky130_fd_pr__res_high_po w=1.41 l=1.8 $ 0.5k, keeps the second pair's tail saturated at 1.62 V
 XC1 SP SN sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 $ sets the slow path delay
 XM3 OUTN SP TS2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM4 OUTP SN TS2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -58,11 +58,25 @@ meas tran i_det avg i(vmdet) from=0.8u to=1u
 meas tran v_pin avg v(ibrfi) from=0.8u to=1u
 meas tran idd_on avg i(vdd) from=0.8u to=1u
 meas tran idd_off avg i(vdd) from=2u to=3u
+let rfi_ua = 1e6*i_rfi
+let rfq_ua = 1e6*i_rfq
+let if_ua = 1e6*i_if
+let di_ua = 1e6*i_di
+let dq_ua = 1e6*i_dq
+let aux_ua = 1e6*i_aux
+let det_ua = 1e6*i_det
 let idd_on_ua = -1e6*idd_on
 let idd_off_ua = -1e6*idd_off
-print idd_on_ua idd_off_ua
-
-print i_rfi i_rfq i_if i_di i_dq i_aux i_det v_pin
+echo "rfi_ua = $&rfi_ua"
+echo "rfq_ua = $&rfq_ua"
+echo "if_ua = $&if_ua"
+echo "di_ua = $&di_ua"
+echo "dq_ua = $&dq_ua"
+echo "aux_ua = $&aux_ua"
+echo "det_ua = $&det_ua"
+echo "pin_v = $&v_pin"
+echo "idd_on_ua = $&idd_on_ua"
+echo "idd_off_ua = $&idd_off_ua"
 
 * COMPLIANCE
 dc Vpin 0.5 0.9 0.01
@@ -70,6 +84,6 @@ let iout = i(vpin)
 meas dc i_05 find iout at=0.5
 meas dc i_09 find iout at=0.9
 let spread_pct = 100*(i_05 - i_09)/i_09
-print i_05 i_09 spread_pct
+echo "compliance_spread_pct = $&spread_pct"
 .endc
 .end

@@ -30,6 +30,8 @@ vyn xdut.ytn ctl 1m
 
 .control
 set num_threads=1
+* The held range at ss_cold starts at 0.885 V, where the PMOS half keeps 0.15 V of overdrive.
+let ron_worst = 0
 echo "vc_v,ron_vcp_kohm,ron_vcn_kohm,vov_nmos_v,vov_pmos_v"
 foreach vnow 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25 1.30 1.35 1.40
   alter vctl dc = $vnow
@@ -39,6 +41,16 @@ foreach vnow 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.
   let vov_n = @m.xdut.xmtrpn.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xmtrpn.msky130_fd_pr__nfet_01v8[vth]
   let vov_p = @m.xdut.xmtrpp.msky130_fd_pr__pfet_01v8_lvt[vgs] - @m.xdut.xmtrpp.msky130_fd_pr__pfet_01v8_lvt[vth]
   echo "$vnow,$&ron_p,$&ron_n,$&vov_n,$&vov_p"
+  let vc_now = $vnow
+  if vc_now ge 0.9
+    if ron_p gt ron_worst
+      let ron_worst = ron_p
+    end
+    if ron_n gt ron_worst
+      let ron_worst = ron_n
+    end
+  end
 end
+echo "ron_worst_kohm = $&ron_worst"
 .endc
 .end

@@ -1,10 +1,14 @@
-* vdelay block bench
+* vdelay block testbench: delay against control, control-path headroom, power-down
 .include ../../cells/vdelay.spice
+.param vdd=1.8
 .param per=8.69565n
 
+* The hold reference is 0.61 VDD and each plate may sit 0.3 V either way of it.
+.param vc_cm={0.61*vdd} vc_reach=0.3
+
 * SUPPLIES AND BIAS
-VDD vdd 0 1.8
-VEN en 0 1.8
+VDD vdd 0 {vdd}
+VEN en 0 {vdd}
 IIB vdd ib 10u
 
 * LO2 THROUGH 50 OHM
@@ -14,8 +18,10 @@ RSP srcp inp 50
 RSN srcn inn 50
 
 * CONTROL
-VCP vcp 0 1.1
-VCN vcn 0 1.1
+VCM vcm 0 {vc_cm}
+VREACH reach 0 {vc_reach}
+VCP vcp 0 {vc_cm}
+VCN vcn 0 {vc_cm}
 
 XDUT inp inn outp outn vcp vcn ib en vdd 0 vdelay
 
@@ -26,12 +32,57 @@ CLN outn 0 60f
 .options method=gear
 .control
 set num_threads=1
-save outp outn srcp srcn vdd#branch
-let freq = 1/8.69565e-9
-let lag0 = 0
-foreach dv 0 -0.8 -0.4 -0.2 -0.1 0.1 0.2 0.4 0.8
-  let vp = 1.1 + $dv/2
-  let vn = 1.1 - $dv/2
+op
+let idd_ua = -1e6*i(vdd)
+echo "idd_ua = $&idd_ua"
+let cm = v(vcm)
+let reach = v(reach)
+set cm = "$&cm"
+set reach = "$&reach"
+echo "vc_cm_v = $cm"
+
+* CONTROL-PATH HEADROOM
+* Vds less Vdsat at the centre and at both extremes of the plates, least of the three.
+* A control device carrying under 2 uA is steered off and is not counted.
+foreach group 1 2 3
+  if $group = 1
+    set devices = ( xmc7 xmc8 xmts xmtf )
+    set model = nfet_01v8
+  end
+  if $group = 2
+    set devices = ( xm7 xm8 )
+    set model = nfet_01v8_lvt
+  end
+  if $group = 3
+    set devices = ( xp7m xp8m )
+    set model = pfet_01v8
+  end
+  foreach dev $devices
+    set least = 10
+    foreach side 0 1 -1
+      let vp = $cm + $side*$reach
+      let vn = $cm - $side*$reach
+      alter vcp dc = $&vp
+      alter vcn dc = $&vn
+      op
+      let vds = abs(@m.xdut.{$dev}.msky130_fd_pr__{$model}[vds])
+      let vdsat = abs(@m.xdut.{$dev}.msky130_fd_pr__{$model}[vdsat])
+      let id = abs(@m.xdut.{$dev}.msky130_fd_pr__{$model}[id])
+      let margin = vds - vdsat
+      if id gt 2e-6 and margin lt $least
+        set least = "$&margin"
+      end
+    end
+    echo "{$dev}_margin_v = $least"
+  end
+end
+
+* DELAY AGAINST CONTROL
+* lag is the output delay at VCP - VCN = dv against dv = 0, in degrees of 115 MHz
+set lag0 = 0
+foreach dv 0 -0.1 0.1 -0.6 0.6
+  let vp = $cm + $dv/2
+  let vn = $cm - $dv/2
   alter vcp dc = $&vp
   alter vcn dc = $&vn
   tran 5p 96n 60n
@@ -46,25 +97,41 @@ foreach dv 0 -0.8 -0.4 -0.2 -0.1 0.1 0.2 0.4 0.8
   meas tran odmax max od
   meas tran odmin min od
   meas tran ocm avg oc
-  meas tran idd avg vdd#branch
-  let tin = ti1
-  let tin2 = tj1
-  let d = ((tr1 - tin) + (tr2 - tin - 8.69565e-9) + (tf1 - tin2) + (tf2 - tin2 - 8.69565e-9))/4
+  let d = ((tr1 - ti1) + (tr2 - ti1 - 8.69565e-9) + (tf1 - tj1) + (tf2 - tj1 - 8.69565e-9))/4
+  let lag = (d - $lag0)*115e6*360
   if $dv = 0
-    let lag0 = d
+    set lag0 = "$&d"
+    let swing = odmax - odmin
+    let delay_ps = d*1e12
+    echo "delay_ps = $&delay_ps"
+    echo "swing_vpp = $&swing"
+    echo "out_cm_v = $&ocm"
   end
-  let lag = (d - lag0)*freq*360
-  echo "vcp_minus_vcn = $dv  delay_ps = $&d  lag_deg = $&lag"
-  let swing = odmax - odmin
-  echo "  swing_vpp = $&swing  cm_v = $&ocm  idd_a = $&idd"
+  if $dv = -0.1
+    set lag_m01 = "$&lag"
+  end
+  if $dv = 0.1
+    set lag_p01 = "$&lag"
+  end
+  if $dv = -0.6
+    set lag_m06 = "$&lag"
+  end
+  if $dv = 0.6
+    set lag_p06 = "$&lag"
+  end
 end
+let slope = ($lag_p01 - $lag_m01)/0.2
+echo "slope_deg_per_v = $&slope"
+echo "lag_reach_up_deg = $lag_p06"
+echo "lag_reach_down_deg = $lag_m06"
 
-* power-down leakage with EN low and IB open
+* POWER-DOWN
+* EN low and IB open
 alter ven dc = 0
 alter iib dc = 0
 tran 1n 2u 1u
 meas tran ioff avg vdd#branch
 let ioff_ua = -ioff*1e6
-echo "power_down_ua = $&ioff_ua"
+echo "idd_pd_ua = $&ioff_ua"
 .endc
 .end
