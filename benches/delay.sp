@@ -2,8 +2,14 @@
 .include $ROOT/cells/daeweavercal.spice
 .include $ROOT/benches/common/stimulus.spice
 
-* Each side of the hold may sit 0.3 V either way of the 1.1 V control common mode.
-.param vc_cm=1.1 vc_reach=0.3
+* HELD CONTROL'S REACH
+* The hold reference is 8/13 of VDD. The plates reach these pairs about it, measured on
+* detmix with its output resistance above 5 Mohm and, at 1.62 V, the track switches' overdrive
+* at -40 C (signoff sim ... detmix_reach). The upper plate clips first, where the CMFB sense
+* pairs leave their linear range.
+.param vc_cm={8/13*vdd}
+.param vc_high={vdd < 1.7 ? 0.100 : (vdd < 1.9 ? 0.117 : 0.078)}
+.param vc_low={vdd < 1.7 ? -0.120 : (vdd < 1.9 ? -0.223 : -0.262)}
 
 vdd vdd 0 {vdd}
 iref0 vdd iref0 10u
@@ -31,8 +37,8 @@ xlp ifpp ifpn if_load
 xln ifnp ifnn if_load
 
 .ic v(x0.vcp)={vc_cm} v(x0.vcn)={vc_cm}
-.ic v(xp.vcp)={vc_cm+vc_reach} v(xp.vcn)={vc_cm-vc_reach}
-.ic v(xn.vcp)={vc_cm-vc_reach} v(xn.vcn)={vc_cm+vc_reach}
+.ic v(xp.vcp)={vc_cm+vc_high} v(xp.vcn)={vc_cm+vc_low}
+.ic v(xn.vcp)={vc_cm+vc_low} v(xn.vcn)={vc_cm+vc_high}
 
 .control
 set num_threads=1

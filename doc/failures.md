@@ -79,17 +79,85 @@ degeneration resistor gives the sense pair more gm.
 `make block` puts the model file ahead of the bench, so the bench's title line became a netlist
 line. Block benches start their first line with `*`.
 
-## Detection mixer out of headroom at ss_hot (open)
-At ss, 1.62 V, 105 C the PMOS cascodes of the detmix folded cascode leave saturation, and the DC
-loop gain of the offset loop falls to 1.1 and that of the CMFB to about 3.5 in stab_det. The phase
-margins there pass their rows but mean little. A wider-swing cascode bias is needed. It is listed
-under corners in `signoff/pending`.
+## Detection mixer out of headroom at ss_hot
+At ss, 1.62 V, 105 C the PMOS cascodes of the detmix folded cascode left saturation, and the DC
+loop gain of the offset loop fell to 1.1 and that of the CMFB to about 3.5 in stab_det. The control
+reference was 10 uA into one res_high_po, so it sat at 1.20 V there, above what the folded cascode
+could reach. The cascode bias came from a narrow diode in strong inversion, and the quad's output
+conductance loaded the folding node. The reference is now 8/13 of VDD from thirteen equal
+res_high_po units, switched by ENCAL. The folding devices and cascodes are twice as wide, the
+cascode gate comes from a matched diode 25 kohm below VDD, the quad is 0.5 um long and the CMFB
+pairs are low-threshold. The offset loop keeps a DC gain of 271 at ss_hot and the closed loop holds
+53.3 dB there.
 
-## Track switches short of overdrive at ss_cold (open)
-A plain transmission gate cannot give 0.15 V of overdrive near the 1.1 V control common mode at ss,
-1.62 V, -40 C, because the NMOS and PMOS thresholds add to about 1.77 V. R_on is 27 to 36 kohm at
-0.9 to 1.0 V there, against about 1.4 kohm at typical. A bootstrapped switch or another control
-common mode is needed. It is listed under corners in `signoff/pending`.
+## Reset buffer fought the common-mode loop
+The hold reset buffer drove the detector outputs yp and yn, which the CMFB also regulates, so its
+own DC loop gain was only 6 to 8, and at ss_cold its weak switches left 3 deg of margin at 730 MHz.
+The outputs are now shorted to each other during RSTH and their common mode is left to the CMFB.
+The buffer uses a low-threshold PMOS mirror with longer outputs, and every analog switch has a
+low-threshold PMOS half.
+
+## Track switches short of overdrive at ss_cold
+A plain transmission gate cannot give 0.15 V of overdrive near the control common mode at ss,
+1.62 V, -40 C, because the NMOS and PMOS thresholds add to about 1.77 V. R_on was 27 to 36 kohm at
+0.9 to 1.0 V. The PMOS half is now a pfet_01v8_lvt (w = 18 um, l = 0.35 um), which gives at most
+1.38 kohm from 0.90 to 1.40 V (`make track-ron`). Below 0.885 V neither half keeps 0.15 V of
+overdrive, so the held control at ss_cold is limited to that range, and the delay bench uses it.
+
+## Control ripple of 8.6 mV
+The 6.8 MHz beat and the 14.8 MHz chopping reached the plates almost unfiltered. A three-pole
+input ladder cut the detector gain by 40 %, because the 1.5 pF coupling capacitor divides with any
+shunt capacitor, and attenuating the LO at the quad cost gain without helping. A 77 kohm resistor
+between each output and its track switch, with the 0.5 pF output capacitor, adds a second loop pole
+near 4.5 MHz, and the ripple block bench falls from 8.57 mV to at most 2.6 mV peak to peak.
+
+## Hold leakage from a low-threshold NMOS
+The first track and reset switches used nfet_01v8_lvt. In hold their far side floated near 0.14 V
+and the plate leaked 85 pA through them, 301 pA per side in the first cell. The NMOS halves are
+standard nfet_01v8 again, which leaves 12 to 14 pA per side at ff, 1.98 V, 105 C.
+
+## Offset sampled from the chopped ripple
+S1-S2 open at a random phase of the LO on the chopped input-pair offset, and samples sat near
+0.4 deg either way. The sense resistors XRS1 and XRS2 went from 52 um to 200 um, which moves the
+C1 pole from about 6 MHz to 1.6 MHz, and |mean| + 3 sigma came down to 0.255 deg.
+
+## Offset window read the charge sharing
+The 77 kohm output resistors share charge with the plates for about 35 ns after TRK closes, which
+read as residual. The offset bench now opens its window 200 ns into TRK.
+
+## Detection mixer driven at the wrong LO levels
+The offset and stability benches drove the LO port at 1.0 and 1.4 V through 1 kohm, while the
+auxmix output sits near VDD - 0.59 V with about 1 V of swing per side, 15 ns edges and 10 kohm of
+output impedance. Both benches now drive it at those levels (`make block BENCH=detmix_lodrive`).
+
+## Input low-pass slower than its comment
+The detmix input network behaves like a pole near 16 MHz (-20 deg at 14.8 MHz), not the 55 MHz
+that its first comment gave, because the gate capacitance adds to the 50 fF MIM. It is counted in
+the skew phi, which the phase block bench reads at 15 to 23 deg.
+
+## Delay cell tails in triode at the 8/13 VDD reference
+With the control common mode at 0.99 V at 1.62 V, the vdelay control tails sat 9 mV (ss_cold) and
+37 mV (ss_hot) below Vdsat at the plate extremes, and the slow-path tail XMTS 48 mV and 124 mV.
+At full steering the cut-off side's tail hangs one degeneration drop below the conducting source,
+and the tails ran at the density of the IB diode. The tails now run at a quarter of that density
+from a diode of their own, XRDEG went to 21 kohm so the slope does not rise, and XR1C went to
+0.5 kohm. The least margin is 26 mV (XMTS at ss_hot) and the slope fell at every locked corner.
+
+## Bias mirrors short at ss, -40 C (open)
+At ss, 1.62 V, -40 C the PMOS reference diode of the bias block needs about 1.47 V, which leaves the
+NMOS sink 0.15 V and puts it in triode, so every IB output gives 8.49 uA against 10 uA. A wider
+diode, mirrors and sink gave 9.56 uA, but the rfmix then compressed and the I/Q gain ratio fell to
+1.0029 at ss_cold, so the change was reverted. The bias must be mended together with the rfmix tail
+ratio. It is listed in `signoff/pending`.
+
+## Main path gain at ff, 1.62 V, 105 C (open)
+The main path gives 10.8 dB at the crossed corner ff, 1.62 V, 105 C, against the 11 dB design
+target for the least-gain corner. The specification's 6 dB row is met there. It is listed in
+`signoff/pending`.
+
+## Two sims of one bench share a folder
+`signoff sim` refuses a second run of the same configuration and bench while the first holds its
+folder. Concurrent design runs use their own configuration (with its own name) or `--out`.
 
 ## Short PMOS stopped ngspice
 A pfet_01v8 of W = 1 um and L = 0.25 um stops ngspice with a fatal model error (no model bin). The
