@@ -133,3 +133,108 @@ The second review's cases, against the design as it stands:
      - Droop budget 0.46 deg and differential leakage at most 33 pA (or CH raised in
        proportion), with the 3 sigma detector offset in the hold figure.
      - Rule written into the model's pending entry. Not built yet.
+
+The review of the first release, and of the plan for the second and third (findings F1 to F7 of
+the plan's own review), against the design as it stands:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1, F4
+     - At ss, 1.62 V, 105 C the detmix folded cascode leaves saturation under a control reference
+       of 10 uA into one resistor (1.20 V there). The offset loop keeps a DC gain of 1.1 and the
+       CMFB about 3.4, and the closed loop holds 41.8 dB.
+     - serious
+     - Reference at 8/13 of VDD from thirteen matched resistors, switched by ENCAL. Wider folding
+       devices and cascodes, a matched cascode-bias diode, a longer quad and low-threshold CMFB
+       pairs.
+     - stab_det at every corner, with project rows on the offset, common-mode and reset loops'
+       DC gains; selfcal at every corner (row ``selfcal_corners``).
+   * - P2, F6
+     - The control carries 8.8 mV peak to peak through CAL at tt, about 0.16 deg at the peak,
+       and TRK opens at a random phase of it. A 100 ns window reads the 147 ns beat up to 23 %
+       low.
+     - moderate
+     - A 77 kohm resistor between each detector output and its track switch adds a loop pole
+       near 4.5 MHz. selfcal reads the ripple over 320 ns before TRK opens, about its trend fitted
+       beside the beat and the chopping.
+     - Project row ``control_ripple`` (0.10 deg at the largest slope) on selfcal at every corner;
+       ``tests/test_selfcal.py``.
+   * - P3
+     - Transmission-gate track switches give 27 to 36 kohm near the control common mode at
+       ss_cold, so R_on times CH is about tau.
+     - serious
+     - Low-threshold PMOS half (w = 18 um). At most 1.38 kohm from 0.90 to 1.40 V at ss_cold.
+       Below 0.885 V no half keeps 0.15 V of overdrive, so the held range there starts at 0.885 V.
+     - ``make track-ron`` (``runs/track_ss_cold.csv``); the delay bench holds the plates within
+       that range at 1.62 V.
+   * - P4
+     - The hold reset buffer is a feedback amplifier loaded by both plates, and no run showed its
+       stability. It also fought the CMFB on the detector outputs.
+     - serious
+     - The outputs are shorted together during RSTH and the buffer drives the plates and the
+       input precharge alone, through a low-threshold mirror.
+     - Locked row ``det_rst_pm`` and project row ``det_rst_dc_gain`` (stab_det).
+   * - P5, F5
+     - The three 0 V loop-breaking sources inside detmix vanish on extraction, and the CMFB gate
+       line and the reset buffer had no breaking point at all.
+     - serious
+     - Four res_high_po series resistors (XROCP, XROCN, XRCMB, XRRST). stab_det opens each by
+       alter and injects through a Tian probe, so it runs unchanged on an extracted netlist.
+     - stab_det. No cell holds an ideal element.
+   * - P6
+     - The tone fit resampled onto a 0.1 ns grid and left the 244.8 MHz product out of its
+       basis, so the held image read 0.376 mV where it is about 0.45 mV.
+     - serious
+     - A 10 ps grid and a basis of every product of the first IF and LO2 below 800 MHz, beside
+       a quadratic trend.
+     - ``tests/test_tonefit.py``: 0.45 mV beside 100 mV at 215.2 MHz and 30 mV at 244.8 MHz, the
+       products of the irr runs at tt, and halving the grid step.
+   * - P7, F3
+     - ``iq_gain_err`` gave about 0.45 % of resistance, and no run printed the I/Q gain ratio.
+     - serious
+     - The top cell moves the load lengths 1.25 times the error, and irr fits the 100 MHz
+       amplitudes at both rfmix outputs.
+     - Project row ``iq_gain_ratio`` (1.005 within 0.0005) on irr at every corner.
+   * - P8, F2
+     - The offset bench referred through 2.0 mV per degree where the typical k_if is 1.89, so
+       0.50 deg was really 0.53 deg, against a 0.35 deg target that nothing checked.
+     - serious
+     - Constant of 1.85 mV per degree. Longer sense resistors in the offset loop.
+     - Project row ``offset_target`` (0.35 deg, 30 samples) beside the locked ``residual_phase``.
+   * - P9
+     - The offset and stability benches drove the detmix LO port at 1.0 and 1.4 V through 1 kohm
+       at every corner.
+     - moderate
+     - Both drive it at the auxmix output's levels, edges and output impedance for the corner.
+     - ``make block BENCH=detmix_lodrive`` (auxmix loaded by detmix); offset and stab_det.
+   * - P10
+     - Rejection before calibration was computed, not simulated.
+     - moderate
+     - irr also runs the image with both plates at the control common mode.
+     - irr prints ``irr_uncal_db`` at every corner (29.0 dB at tt).
+   * - F1, C6
+     - 33 pA of differential hold leakage droops 0.55 deg at 52 deg/V on 3.14 pF, 39.4 dB.
+     - serious
+     - The differential limit follows from the 0.46 deg droop budget, the largest slope and the
+       low-cap CH (about 27 pA).
+     - The extracted hold bench of the detmix analog configuration.
+   * - F7
+     - The stock platform sets only typical Liberty, so CORNERS = slow fast stops.
+     - moderate
+     - The flow configuration names the kit's slow and fast Liberty and applies the derate.
+     - The flow bench, not built yet (pending ``seq_flow``).
+   * - X1
+     - The 8/13 VDD reference puts the control common mode at 0.99 V at 1.62 V, and with the
+       plates at their extremes the vdelay control tails and slow-path tail leave saturation at
+       ss_cold and ss_hot.
+     - moderate
+     - Quarter-density control tails from their own diode, a 21 kohm degeneration and a 0.5 kohm
+       XR1C.
+     - ``make block BENCH=vdelay`` margins; delay at every corner; ``make crossed``.

@@ -20,8 +20,8 @@ RIPPLE_SPAN = 320e-9
 RIPPLE_TONES_HZ = (6.8e6, 14.8e6, 29.6e6)
 RIPPLE_GUARD = 2e-9
 
-# Largest differential delay slope of the I/Q pair over the corners (irr runs)
-LARGEST_SLOPE_DEG_PER_V = 52.0
+# Largest differential delay slope of the I/Q pair over the corners (irr prints 52.8 at ss_cold)
+LARGEST_SLOPE_DEG_PER_V = 53.0
 
 
 class RippleError(ValueError):
