@@ -42,8 +42,9 @@ wakeup: rtl
 MISMATCH_SAMPLES := 8
 wakeup-mismatch: rtl
 	mkdir -p $(BUILD)
-	signoff sim $(CONFIG) selfcal --corner tt --samples $(MISMATCH_SAMPLES) 2>&1 | tee $(BUILD)/wakeup_mismatch.log
-	$(PYTHON) -m measure.mismatch $(BUILD)/signoff/daeweavercal.sim.selfcal/spec/selfcal tt \
+	signoff sim $(CONFIG) selfcal --corner tt --samples $(MISMATCH_SAMPLES) --out $(BUILD)/wakeup_mismatch \
+	  2>&1 | tee $(BUILD)/wakeup_mismatch.log
+	$(PYTHON) -m measure.mismatch $(BUILD)/wakeup_mismatch/spec/selfcal tt \
 	  "signoff sim $(CONFIG) selfcal --corner tt --samples $(MISMATCH_SAMPLES)" \
 	  irr_db image_mv wanted_mv vc_held_mv vcm_held_mv ready_us ripple_peak_mv > $(BUILD)/wakeup_mismatch.csv
 	mv $(BUILD)/wakeup_mismatch.csv runs/wakeup_mismatch.csv
