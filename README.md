@@ -27,44 +27,70 @@ opens the track switches, powers the calibration paths down and raises READY.
 
 ## Results
 
-Every figure is from a transistor-level schematic simulation in ngspice with estimated wire loads.
-Nothing has been drawn or extracted yet. The blocks were sized at typical (tt, 1.8 V, 27 C), and
-`signoff run` also runs them at the locked corners (ss_cold: ss, 1.62 V, -40 C; ss_hot: ss, 1.62 V,
-105 C; ff_cold: ff, 1.98 V, -40 C), which are not closed yet.
+Every figure below is from a transistor-level schematic simulation in ngspice with estimated wire
+loads, from one whole `signoff run signoff/daeweavercal.toml` on a clean clone of commit 197927e
+(its report is `build/signoff/daeweavercal/report.json`). The locked corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 105 C, res and cap high) and
+ff_cold (ff, 1.98 V, -40 C, res and cap low). The verdict of that run was SIGNOFF FAIL, because the
+project's own I/Q gain-ratio row missed at ss_hot before it was listed; every other failing item
+was on the pending list.
 
-The figures below come from one whole `signoff run signoff/daeweavercal.toml` on a clean clone
-(its report is `build/signoff/daeweavercal/report.json`). `make wakeup` ran the same selfcal bench
-alone and gave the same 55.2 dB, with READY at 2.54 us and the held control at 115 mV
-(`runs/wakeup.csv`). Before calibration the bench's 4 deg LO2 error and 0.5 % gain error give about
-29 dB by IRR = 4/(theta^2 + delta^2). That figure is computed, not simulated.
+| row | limit | tt | ss_cold | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|---|
+| held rejection after a full wake-up | >= 42 dB | 52.3 dB | 52.8 dB | 52.7 dB | 52.1 dB | selfcal |
+| calibrated rejection at the model-calibrated control | >= 42 dB | 51.1 dB | 51.0 dB | 50.1 dB | 51.2 dB | irr |
+| rejection before calibration (plates at the common mode) | | 29.0 dB | 29.0 dB | 29.0 dB | 28.9 dB | irr |
+| conversion gain | >= 6 dB | 14.7 dB | 17.1 dB | 14.2 dB | 14.2 dB | irr |
+| I/Q correction range at 115 MHz | >= 6 deg | 11.3 deg | 11.7 deg | 9.5 deg | 8.8 deg | delay |
+| residual phase after offset cancellation, \|mean\| + 3 sigma of 30 samples | <= 0.8 deg | 0.26 deg | | | | offset |
+| receive-mode power | <= 11 mW | 8.45 mW | | | | power |
+| power-down current | <= 2 uA | 0.0084 uA | | | | sleep |
+| auxmix CMFB phase margin (DC loop gain) | >= 45 deg | 68.2 deg (31.7 dB) | 66.6 deg (33.1 dB) | 72.3 deg (31.0 dB) | 65.4 deg (31.9 dB) | stab_aux |
+| detmix CMFB phase margin (DC loop gain) | >= 45 deg | 58.1 deg (133) | 56.3 deg (75) | 62.2 deg (58) | 54.0 deg (201) | stab_det |
+| detmix offset-loop phase margin (DC loop gain) | >= 45 deg | 52.2 deg (394) | 50.8 deg (437) | 52.3 deg (271) | 51.8 deg (443) | stab_det |
+| detmix reset-buffer phase margin (DC loop gain) | >= 45 deg | 123.4 deg (27) | 103.1 deg (28) | 116.7 deg (22) | 119.8 deg (30) | stab_det |
+| control ripple peak before TRK opens, at 53 deg/V | <= 0.10 deg (own) | 0.027 deg | 0.040 deg | 0.010 deg | 0.078 deg | selfcal |
+| I/Q first-IF amplitude ratio, iq_gain_err = 0.005 | 1.005 +- 0.0005 (own) | 1.0050 | 1.0047 | 1.0038 | 1.0050 | irr |
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | bench | source |
-|---|---|---|---|---|---|---|---|
-| held rejection after a full wake-up (selfcal) | >= 42 dB | 55.2 dB | | | | selfcal | schematic |
-| calibrated rejection at the model-calibrated control (irr) | >= 42 dB | 52.5 dB | 53.9 dB | 48.6 dB | 51.3 dB | irr | schematic |
-| conversion gain | >= 6 dB | 14.7 dB | 17.2 dB | 14.2 dB | 14.2 dB | irr | schematic |
-| I/Q correction range at 115 MHz | >= 6 deg | 16.2 deg | 20.7 deg | 21.3 deg | 11.7 deg | delay | schematic |
-| residual phase after offset cancellation, \|mean\| + 3 sigma of 30 samples | <= 0.8 deg | 0.50 deg | | | | offset | schematic |
-| receive-mode power | <= 11 mW | 8.47 mW | | | | power | schematic |
-| power-down current | <= 2 uA | 0.0022 uA | | | | sleep | schematic |
-| auxmix CMFB phase margin | >= 45 deg | 68.2 deg | 66.6 deg | 72.3 deg | 65.4 deg | stab_aux | schematic |
-| detmix CMFB phase margin | >= 45 deg | 82.2 deg | 82.1 deg | 107.9 deg | 81.5 deg | stab_det | schematic |
-| detmix offset-loop phase margin | >= 45 deg | 77.0 deg | 76.6 deg | 151.9 deg | 77.1 deg | stab_det | schematic |
+The stretch row (48 dB at typical) is met by irr at 51.1 dB. The offset meets the project's own
+0.35 deg design target as well as the locked 0.8 deg. The closed loop holds its control at
+125, 80, 102 and 148 mV (tt, ss_cold, ss_hot, ff_cold) against the model-calibrated 118, 76, 94 and
+149 mV, and raises READY at 2.54 us from EN. `make wakeup` recorded the typical wake-up again in
+`runs/wakeup.csv` (52.3 dB).
 
-The stretch row (48 dB at typical) is met by irr at 52.5 dB. The model rows (wake-up time, hold
-rejection, loop margin and the model's agreement with the transistors) and the sequencer's bench,
-reset test and flow are not built yet and stand in `signoff/pending`.
+The model rows (wake-up time, hold rejection, loop margin and the model's agreement with the
+transistors) and the sequencer's bench, reset test and flow are not built yet and stand in
+`signoff/pending`, as does the I/Q gain ratio at ss_hot. There the bench's `iq_gain_err` gives only
+0.38 % of gain error, because a longer rfmix load lowers the quad's Vds enough to take back a
+quarter of its gain change, so the irr figure at ss_hot is optimistic by the difference.
 
-At ss_hot the detmix folded cascode runs out of headroom, so its offset and common-mode loops keep a
-DC gain of only about 1 to 4. Their phase margins there pass the rows but say little, and no row
-yet runs the closed loop at that corner. The track switches also have less than the planned 0.15 V
-of overdrive at ss_cold. Both are listed under `corners` in `signoff/pending`.
+### Mismatch
 
-Two bench details bear on these figures. The top cell's `iq_gain_err` lengthens the I-path rfmix
-load resistors by half of it and shortens the Q-path ones by the other half, so the bench's 0.5 %
-becomes about 0.45 % of resistance once the resistors' fixed contact heads are counted. The detmix
-cell holds three 0 V sources that are plain wires in every simulation and serve as the stab_det
-bench's loop-breaking points.
+`make wakeup-mismatch` ran the closed-loop wake-up at typical on eight fixed mismatch seeds of the
+whole macro (`runs/wakeup_mismatch.csv`). The held rejection spreads from 24.7 to 47.3 dB (median
+near 32 dB), far below the nominal 52.3 dB, with the held control between -100 and 239 mV. irr on
+the first two seeds, with the plates at the control that squares LO2 at the IF mixer quad gates,
+gave 34.9 and 48.0 dB, where the closed loop held 35.3 and 24.7 dB. So part of the loss is I/Q error
+after the quad gates, and part is a detection null that moves by up to about 7 deg under mismatch
+of the detector's neighbours, since detmix alone keeps its offset within 0.26 deg. The cause is not
+found yet and is listed in `signoff/pending`.
+
+### Crossed corners
+
+`make crossed` ran each block's shortest bench at ss, 1.62 V, -40 C with res and cap low; ff,
+1.62 V, 105 C; and ff, 1.98 V, -40 C with res and cap high (`runs/crossed.csv`). Every locked row
+that those benches print is met there. Two of the project's own design targets are missed: the main
+path gives 10.8 dB at ff, 1.62 V, 105 C against 11 dB, and the bias mirrors give 8.49 uA at ss,
+1.62 V, -40 C against 9 uA. Both stand in `signoff/pending`.
+
+### Bench details
+
+The top cell's `iq_gain_err` moves the I-path rfmix load lengths up and the Q-path ones down by
+1.25 times half of it each, so that the first-IF amplitude ratio is 1 + iq_gain_err, which irr
+prints. The detmix control reference is 8/13 of VDD. The delay bench holds the plates at the pairs
+that detmix can reach about it (0.22 V differential at 1.62 V, where the track switches keep 0.15 V
+of overdrive only above 0.885 V, and 0.34 V at 1.8 and 1.98 V). `make track-ron` records the track
+switches' on-resistance over the control range at ss_cold in `runs/track_ss_cold.csv`.
 
 ## Getting started
 
@@ -80,7 +106,8 @@ make test       # the measurement and model tests
 
 `make signoff` runs the whole sign-off, and `make bench BENCH=delay CORNER=ss_cold` runs one
 sign-off bench at one corner. Block benches used while designing are in `benches/blocks/` and run
-with `make block BENCH=benches/blocks/detmix.sp`.
+through `signoff sim` at any locked corner with `make block BENCH=track_ron CORNER=ss_cold`.
+`make crossed`, `make wakeup-mismatch` and `make track-ron` record the longer runs in `runs/`.
 
 ## Layout of the repository
 
@@ -93,4 +120,4 @@ with `make block BENCH=benches/blocks/detmix.sp`.
 | model/ | the first part of the model (the calibrated control for the irr bench) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table and the design failures met |
-| runs/ | recorded figures of the main job |
+| runs/ | recorded figures of the main job, the mismatch wake-ups, the crossed corners and the track switch sweep |

@@ -162,3 +162,13 @@ folder. Concurrent design runs use their own configuration (with its own name) o
 ## Short PMOS stopped ngspice
 A pfet_01v8 of W = 1 um and L = 0.25 um stops ngspice with a fatal model error (no model bin). The
 detmix CMFB and reset-buffer devices use L = 0.2 um.
+
+## Calibration lost under whole-macro mismatch (open)
+Eight fixed mismatch seeds of the whole macro at typical hold 24.7 to 47.3 dB after a full
+wake-up, against 52.3 dB without mismatch, with the held control anywhere from -100 to 239 mV. On
+seeds 1 and 2, irr with LO2 squared at the IF mixer quad gates gives 34.9 and 48.0 dB, where the loop
+holds 35.3 and 24.7 dB. Two effects are seen. An I/Q error remains after the quad gates, which
+squaring LO2 there cannot remove (the quad thresholds' mismatch against the slow LO2 edges is a
+candidate). The detection null also moves by up to about 7 deg, although detmix alone keeps its
+offset within 0.26 deg, so the error enters through its neighbours (the auxmix output or the IF
+spurs during CAL). The cause is not found yet.
