@@ -171,4 +171,8 @@ holds 35.3 and 24.7 dB. Two effects are seen. An I/Q error remains after the qua
 squaring LO2 there cannot remove (the quad thresholds' mismatch against the slow LO2 edges is a
 candidate). The detection null also moves by up to about 7 deg, although detmix alone keeps its
 offset within 0.26 deg, so the error enters through its neighbours (the auxmix output or the IF
-spurs during CAL). The cause is not found yet.
+spurs during CAL). A probe run of the selfcal deck on seeds 1 and 2, which also saved Vaux and the
+detmix gate difference up to 2.5 us (not kept in the repository), shows that at the end of CAL the
+gate difference times the sign of Vaux still averages 1.05 mV and 5.75 mV. In the circuit the
+detector therefore carries up to about 5.7 mV of input-referred offset after cancellation, against
+the 0.5 mV that the offset bench reads for detmix alone. The cause is not found yet.
