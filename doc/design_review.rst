@@ -224,7 +224,15 @@ the plan's own review), against the design as it stands:
      - serious
      - The differential limit follows from the 0.46 deg droop budget, the largest slope and the
        low-cap CH (about 27 pA).
-     - The extracted hold bench of the detmix analog configuration.
+     - Row ``hold_leak_diff`` of ``signoff/detmix.toml``: the extracted hold bench at ff, 1.98 V,
+       105 C, 30 mismatch samples, |mean| + 3 sigma within 27.2 pA; row ``hold_leak_side`` within
+       314 pA per plate (C2).
+   * - L1
+     - In the first extraction the VCN track ran beside vcmf, which floats in hold and drifts about
+       0.18 V in 20 us, so VCN leaked 75 pA against 20.6 pA on VCP.
+     - serious
+     - VCP and VCN run side by side over one span between two VSS shields.
+     - Row ``hold_leak_diff`` on the extracted detmix.
    * - F7
      - The stock platform sets only typical Liberty, so CORNERS = slow fast stops.
      - moderate

@@ -83,6 +83,35 @@ that those benches print is met there. Two of the project's own design targets a
 path gives 10.8 dB at ff, 1.62 V, 105 C against 11 dB, and the bias mirrors give 8.49 uA at ss,
 1.62 V, -40 C against 9 uA. Both stand in `signoff/pending`.
 
+### Detection mixer layout
+
+![detmix layout](doc/detmix_layout.png)
+
+The detection mixer's core and its hold capacitors are drawn by one Magic Tcl script on the kit's
+device generators (`layout/detmix.tcl`, built by `make layout`). The NMOS row and the resistors sit
+below a routing channel, and the PMOS row and the MIM arrays above it. The input pair (ABBAABBA),
+the quad (ABCDDCBA) and the folding sources and cascodes (ABBA) are common-centroid with dummies,
+and the common-mode devices are mirrored. CH+ and CH- and C1 and C2 are 2 x 4 common-centroid MIM
+arrays inside rings of shorted dummies. VCP and VCN run side by side between two VSS shields,
+because a hold net beside a node that floats in hold picked up 50 pA more than its twin in the first
+extraction. `signoff run signoff/detmix.toml` (kind analog) on a clean clone of commit ebe3fa2 gave:
+
+| item | result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | no violation |
+| LVS | 150 devices and 13 ports matched |
+| area | 80,741 um2 (669.7 x 120.3 um) |
+| extracted wiring capacitance | 3682 fF |
+| differential hold leakage, \|mean\| + 3 sigma of 30 samples at ff, 1.98 V, 105 C | 4.39 pA (limit 27.2 pA) |
+| larger plate's leakage, 30 samples at ff, 1.98 V, 105 C | 3.2 to 29.2 pA (limit 314 pA) |
+| planted fault: one CH plate unconnected | caught by LVS |
+
+The differential limit is 0.46 deg of droop in 1 ms at the largest delay slope (53 deg/V) on the
+low-cap 3.14 pF plate, and the per-side limit is 0.1 V of common-mode droop in 1 ms. The benches of
+`signoff/daeweavercal.toml` still simulate the detmix schematic, because stab_det opens its loops by
+altering series resistors by their schematic names, which the extracted netlist renumbers. This
+stands in `signoff/pending`.
+
 ### Bench details
 
 The top cell's `iq_gain_err` moves the I-path rfmix load lengths up and the Q-path ones down by
@@ -119,5 +148,6 @@ through `signoff sim` at any locked corner with `make block BENCH=track_ron CORN
 | measure/ | tone fit and other measurement code |
 | model/ | the first part of the model (the calibrated control for the irr bench) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design failures met |
+| layout/ | the Magic script that draws detmix, and the script that plots it |
+| doc/ | the design review table, the design failures met and the layout plot |
 | runs/ | recorded figures of the main job, the mismatch wake-ups, the crossed corners and the track switch sweep |

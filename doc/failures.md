@@ -176,3 +176,25 @@ detmix gate difference up to 2.5 us (not kept in the repository), shows that at 
 gate difference times the sign of Vaux still averages 1.05 mV and 5.75 mV. In the circuit the
 detector therefore carries up to about 5.7 mV of input-referred offset after cancellation, against
 the 0.5 mV that the offset bench reads for detmix alone. The cause is not found yet.
+
+## Hold plates charged by a floating neighbour
+The first extracted hold bench gave 20.6 pA on VCP and 75 pA on VCN. The VCN track ran beside vcmf,
+which floats with vcmb in hold and drifts about 0.18 V in 20 us, and about 5 fF of coupling put some
+47 pA more on VCN. The hold nets now run side by side over one span between two VSS shields, which
+gives 13.3 and 12.3 pA nominal.
+
+## Layout traps in Magic
+- The first extraction lost CH and C1-C2 because the array loop drew only the dummies.
+- Under `-dnull`, `box position` needs a window, and `box values` is used instead.
+- The generator's unused gate pads fail met1.6 (minimum area), so both pad rows are strapped.
+- res_high_po_0p35 segments of 0.5 um fail P+poly.1a, and 1 um passes.
+- A MIM plate needs 1.34 um from unrelated m3 (capm.11), so the plates are 2 um apart.
+- The generator draws MIM capacitors up to 30 um, so CH is four 21 x 21 um units, which LVS merges by
+  area.
+
+## Extracted netlist renumbers the loop-breaking resistors (open)
+stab_det opens each loop with `alter r.xdut.xrocp.rbody` and its siblings. The extracted netlist
+renumbers every device (X0, X1 and on), so the alter finds nothing and stab_det fails on the drawn
+detmix. The nets at both ends of each resistor are labelled and keep their names, so the bench must
+find the resistor between them. Until then the models configuration simulates the detmix
+schematic, as `signoff/pending` says.
