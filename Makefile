@@ -4,6 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/daeweavercal.toml
+NETLIST := schematic with detmix extracted
 
 .PHONY: all rtl wakeup wakeup-mismatch test signoff bench block crossed track-ron clean
 
@@ -30,21 +31,21 @@ layout:
 
 # MAIN JOB
 # One closed-loop wake-up on transistors at typical, recorded in runs/wakeup.csv.
-wakeup: rtl
+wakeup: rtl layout
 	mkdir -p $(BUILD)
 	signoff sim $(CONFIG) selfcal --corner tt 2>&1 | tee $(BUILD)/wakeup.log
 	$(PYTHON) -m measure.record $(BUILD)/wakeup.log selfcal tt \
-	  "signoff sim $(CONFIG) selfcal --corner tt" > $(BUILD)/wakeup.csv
+	  "signoff sim $(CONFIG) selfcal --corner tt" "$(NETLIST)" > $(BUILD)/wakeup.csv
 	mv $(BUILD)/wakeup.csv runs/wakeup.csv
 
 # MISMATCH WAKE-UPS
 # Eight fixed mismatch seeds of the whole macro at typical, run in parallel.
 MISMATCH_SAMPLES := 8
-wakeup-mismatch: rtl
+wakeup-mismatch: rtl layout
 	mkdir -p $(BUILD)
 	signoff sim $(CONFIG) selfcal --corner tt --samples $(MISMATCH_SAMPLES) --out $(BUILD)/wakeup_mismatch \
 	  2>&1 | tee $(BUILD)/wakeup_mismatch.log
-	$(PYTHON) -m measure.mismatch $(BUILD)/wakeup_mismatch/spec/selfcal tt \
+	$(PYTHON) -m measure.mismatch $(BUILD)/wakeup_mismatch/spec/selfcal tt "$(NETLIST)" \
 	  "signoff sim $(CONFIG) selfcal --corner tt --samples $(MISMATCH_SAMPLES)" \
 	  irr_db image_mv wanted_mv vc_held_mv vcm_held_mv ready_us ripple_peak_mv > $(BUILD)/wakeup_mismatch.csv
 	mv $(BUILD)/wakeup_mismatch.csv runs/wakeup_mismatch.csv
@@ -63,16 +64,16 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 # ONE SIGN-OFF BENCH AT ONE CORNER
 # make bench BENCH=delay CORNER=ss_cold
-bench: rtl
+bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # TRACK SWITCH ON-RESISTANCE AT SS_COLD
-track-ron:
+track-ron: layout
 	signoff sim benches/blocks/blocks.toml track_ron --corner ss_cold
 	$(PYTHON) -m measure.sweep $(BUILD)/signoff/blocks.sim.track_ron/spec/track_ron/ss_cold/run.log \
 	  "vc_v,ron_vcp_kohm,ron_vcn_kohm,vov_nmos_v,vov_pmos_v" ss_cold \
@@ -81,7 +82,7 @@ track-ron:
 
 # BLOCK BENCHES
 # make block BENCH=track_ron CORNER=ss_cold
-block: rtl
+block: rtl layout
 	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
 
 clean:

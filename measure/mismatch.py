@@ -53,11 +53,11 @@ def rows(bench_folder, corner, wanted):
 
 
 def main(argv):
-    if len(argv) < 5:
-        print("usage: python -m measure.mismatch BENCH_FOLDER CORNER COMMAND FIGURE...",
+    if len(argv) < 6:
+        print("usage: python -m measure.mismatch BENCH_FOLDER CORNER NETLIST COMMAND FIGURE...",
               file=sys.stderr)
         return 2
-    bench_folder, corner, command, *wanted = argv[1:]
+    bench_folder, corner, netlist, command, *wanted = argv[1:]
     try:
         table = rows(bench_folder, corner, wanted)
     except (OSError, MismatchError) as error:
@@ -67,7 +67,7 @@ def main(argv):
     writer.writerow(["seed", "corner"] + wanted + ["status", "netlist", "command"])
     for row in table:
         values = [f"{value:.6g}" if isinstance(value, float) else value for value in row[1:-1]]
-        writer.writerow([row[0], corner] + values + [row[-1], "schematic", command])
+        writer.writerow([row[0], corner] + values + [row[-1], netlist, command])
     return 0
 
 

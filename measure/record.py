@@ -26,10 +26,11 @@ def figures(log_text, bench, corner):
 
 
 def main(argv):
-    if len(argv) != 5:
-        print("usage: python -m measure.record LOG BENCH CORNER COMMAND", file=sys.stderr)
+    if len(argv) not in (5, 6):
+        print("usage: python -m measure.record LOG BENCH CORNER COMMAND [NETLIST]", file=sys.stderr)
         return 2
-    log, bench, corner, command = argv[1:]
+    log, bench, corner, command = argv[1:5]
+    netlist = argv[5] if len(argv) == 6 else "schematic"
     try:
         with open(log) as handle:
             values = figures(handle.read(), bench, corner)
@@ -39,7 +40,7 @@ def main(argv):
     writer = csv.writer(sys.stdout, lineterminator="\n")
     writer.writerow(["bench", "corner", "figure", "value", "netlist", "command"])
     for name, value in values.items():
-        writer.writerow([bench, corner, name, f"{value:.6g}", "schematic", command])
+        writer.writerow([bench, corner, name, f"{value:.6g}", netlist, command])
     return 0
 
 
