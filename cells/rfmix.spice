@@ -45,8 +45,10 @@ XMinp xp gp tail VSS sky130_fd_pr__nfet_01v8 w=10 nf=2 l=0.15 ad=2.9 as=2.9 pd=2
 XMinn xn gn tail VSS sky130_fd_pr__nfet_01v8 w=10 nf=2 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * BLEED SOURCES
-XMblp xp pble VDD VDD sky130_fd_pr__pfet_01v8 w=60 nf=30 l=0.25 ad=17.4 as=17.4 pd=120.6 ps=120.6 ; 0.3 mA, half the pair current
-XMbln xn pble VDD VDD sky130_fd_pr__pfet_01v8 w=60 nf=30 l=0.25 ad=17.4 as=17.4 pd=120.6 ps=120.6
+* A gain trim lengthens the load and widens the bleeds with it, so the load's DC drop and the
+* quad's Vds stay put and the trim moves the gain alone (it took back a quarter at ss, 105 C).
+XMblp xp pble VDD VDD sky130_fd_pr__pfet_01v8 w={60*(1+0.95*gain_trim)} nf=30 l=0.25 ad=17.4 as=17.4 pd=120.6 ps=120.6 ; 0.3 mA, half the pair current
+XMbln xn pble VDD VDD sky130_fd_pr__pfet_01v8 w={60*(1+0.95*gain_trim)} nf=30 l=0.25 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * SWITCHING QUAD
 * Low-threshold devices keep the input pair saturated at 1.62 V and -40 C.

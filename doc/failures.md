@@ -192,9 +192,17 @@ gives 13.3 and 12.3 pA nominal.
 - The generator draws MIM capacitors up to 30 um, so CH is four 21 x 21 um units, which LVS merges by
   area.
 
-## Extracted netlist renumbers the loop-breaking resistors (open)
-stab_det opens each loop with `alter r.xdut.xrocp.rbody` and its siblings. The extracted netlist
-renumbers every device (X0, X1 and on), so the alter finds nothing and stab_det fails on the drawn
-detmix. The nets at both ends of each resistor are labelled and keep their names, so the bench must
-find the resistor between them. Until then the models configuration simulates the detmix
-schematic, as `signoff/pending` says.
+## Extracted netlist renumbers the loop-breaking resistors
+stab_det opened each loop with `alter r.xdut.xrocp.rbody` and its siblings, but the extracted
+netlist renumbers every device (X0, X1 and on) and draws the resistors as the kit's fixed-width
+cells, so the alter found nothing on the drawn detmix. The nets at both ends of each resistor are
+labelled and keep their names, so `benches/stab_det.py` now finds each resistor between its nets in
+the netlist that signoff supplies and aims the deck's alter lines at it.
+
+## Gain trim taken back at ss, 105 C
+With `iq_gain_err` = 0.005 the I/Q first-IF amplitude ratio was 1.0047 to 1.0050 at tt, ss_cold
+and ff_cold but 1.0038 at ss_hot, although the load resistance ratio was the same at every corner.
+A longer load lowers the rfmix quad's Vds, which at ss, 1.62 V, 105 C took back a quarter of the
+gain change. The trim now widens the bleed sources with the load (0.95 times its fraction), so the
+load's DC drop stays put, and the ratio is 1.0047 to 1.0050 at every locked corner (wanted run of
+irr at each corner with the trim alone).
