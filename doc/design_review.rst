@@ -187,7 +187,8 @@ the plan's own review), against the design as it stands:
      - serious
      - Four res_high_po series resistors (XROCP, XROCN, XRCMB, XRRST). stab_det opens each by
        alter and injects through a Tian probe, so it runs unchanged on an extracted netlist.
-     - stab_det. No cell holds an ideal element.
+     - stab_det (``benches/stab_det.py``) on the extracted detmix, which finds each resistor
+       between its labelled nets. No cell holds an ideal element.
    * - P6
      - The tone fit resampled onto a 0.1 ns grid and left the 244.8 MHz product out of its
        basis, so the held image read 0.376 mV where it is about 0.45 mV.
@@ -199,8 +200,9 @@ the plan's own review), against the design as it stands:
    * - P7, F3
      - ``iq_gain_err`` gave about 0.45 % of resistance, and no run printed the I/Q gain ratio.
      - serious
-     - The top cell moves the load lengths 1.25 times the error, and irr fits the 100 MHz
-       amplitudes at both rfmix outputs.
+     - The top cell moves the load lengths 1.25 times the error, the rfmix bleeds widen with the
+       load so that its DC drop stays put, and irr fits the 100 MHz amplitudes at both rfmix
+       outputs.
      - Project row ``iq_gain_ratio`` (1.005 within 0.0005) on irr at every corner.
    * - P8, F2
      - The offset bench referred through 2.0 mV per degree where the typical k_if is 1.89, so
