@@ -27,53 +27,55 @@ opens the track switches, powers the calibration paths down and raises READY.
 
 ## Results
 
-Every figure below is from a transistor-level schematic simulation in ngspice with estimated wire
-loads, from one whole `signoff run signoff/daeweavercal.toml` on a clean clone of commit 197927e
-(its report is `build/signoff/daeweavercal/report.json`). The locked corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 105 C, res and cap high) and
-ff_cold (ff, 1.98 V, -40 C, res and cap low). The verdict of that run was SIGNOFF FAIL, because the
-project's own I/Q gain-ratio row missed at ss_hot before it was listed; every other failing item
-was on the pending list.
+Every figure below is from ngspice on transistors, with the detection mixer drawn and extracted
+(capacitance only) and the other blocks as schematics with estimated wire loads. They come from one
+whole `signoff run signoff/daeweavercal.toml` on a clean clone of commit 2318ef2 (its report is
+`build/signoff/daeweavercal/report.json`), whose spec and goals checks ended OPEN with every failing
+item on the pending list. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res
+and cap high), ss_hot (ss, 1.62 V, 105 C, res and cap high) and ff_cold (ff, 1.98 V, -40 C, res and
+cap low).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| held rejection after a full wake-up | >= 42 dB | 52.3 dB | 52.8 dB | 52.7 dB | 52.1 dB | selfcal |
-| calibrated rejection at the model-calibrated control | >= 42 dB | 51.1 dB | 51.0 dB | 50.1 dB | 51.2 dB | irr |
-| rejection before calibration (plates at the common mode) | | 29.0 dB | 29.0 dB | 29.0 dB | 28.9 dB | irr |
-| conversion gain | >= 6 dB | 14.7 dB | 17.1 dB | 14.2 dB | 14.2 dB | irr |
+| held rejection after a full wake-up | >= 42 dB | 48.3 dB | 51.1 dB | 48.6 dB | 50.7 dB | selfcal |
+| calibrated rejection at the model-calibrated control | >= 42 dB | 50.7 dB | 50.4 dB | 48.8 dB | 51.0 dB | irr |
+| rejection before calibration (plates at the common mode) | | 28.9 dB | 28.9 dB | 29.0 dB | 28.9 dB | irr |
+| conversion gain | >= 6 dB | 14.6 dB | 17.1 dB | 14.2 dB | 14.2 dB | irr |
 | I/Q correction range at 115 MHz | >= 6 deg | 11.3 deg | 11.7 deg | 9.5 deg | 8.8 deg | delay |
-| residual phase after offset cancellation, \|mean\| + 3 sigma of 30 samples | <= 0.8 deg | 0.26 deg | | | | offset |
+| residual phase after offset cancellation, \|mean\| + 3 sigma of 30 samples | <= 0.8 deg | **1.01 deg** | | | | offset |
 | receive-mode power | <= 11 mW | 8.45 mW | | | | power |
-| power-down current | <= 2 uA | 0.0084 uA | | | | sleep |
+| power-down current | <= 2 uA | 0.0085 uA | | | | sleep |
 | auxmix CMFB phase margin (DC loop gain) | >= 45 deg | 68.2 deg (31.7 dB) | 66.6 deg (33.1 dB) | 72.3 deg (31.0 dB) | 65.4 deg (31.9 dB) | stab_aux |
-| detmix CMFB phase margin (DC loop gain) | >= 45 deg | 58.1 deg (133) | 56.3 deg (75) | 62.2 deg (58) | 54.0 deg (201) | stab_det |
-| detmix offset-loop phase margin (DC loop gain) | >= 45 deg | 52.2 deg (394) | 50.8 deg (437) | 52.3 deg (271) | 51.8 deg (443) | stab_det |
-| detmix reset-buffer phase margin (DC loop gain) | >= 45 deg | 123.4 deg (27) | 103.1 deg (28) | 116.7 deg (22) | 119.8 deg (30) | stab_det |
-| control ripple peak before TRK opens, at 53 deg/V | <= 0.10 deg (own) | 0.027 deg | 0.040 deg | 0.010 deg | 0.078 deg | selfcal |
-| I/Q first-IF amplitude ratio, iq_gain_err = 0.005 | 1.005 +- 0.0005 (own) | 1.0050 | 1.0047 | 1.0038 | 1.0050 | irr |
+| detmix CMFB phase margin (DC loop gain) | >= 45 deg | 52.9 deg (118) | 50.9 deg (60) | 62.1 deg (55) | 47.4 deg (176) | stab_det |
+| detmix offset-loop phase margin (DC loop gain) | >= 45 deg | 52.9 deg (396) | 50.6 deg (461) | 52.6 deg (234) | 52.9 deg (550) | stab_det |
+| detmix reset-buffer phase margin (DC loop gain) | >= 45 deg | 119.8 deg (27) | 88.2 deg (28) | 111.3 deg (23) | 116.1 deg (31) | stab_det |
+| control ripple peak before TRK opens, at 53 deg/V | <= 0.10 deg (own) | 0.035 deg | 0.035 deg | 0.022 deg | 0.066 deg | selfcal |
+| I/Q first-IF amplitude ratio, iq_gain_err = 0.005 | 1.005 +- 0.0005 (own) | 1.0049 | 1.0049 | 1.0047 | 1.0049 | irr |
 
-The stretch row (48 dB at typical) is met by irr at 51.1 dB. The offset meets the project's own
-0.35 deg design target as well as the locked 0.8 deg. The closed loop holds its control at
-125, 80, 102 and 148 mV (tt, ss_cold, ss_hot, ff_cold) against the model-calibrated 118, 76, 94 and
-149 mV, and raises READY at 2.54 us from EN. `make wakeup` recorded the typical wake-up again in
-`runs/wakeup.csv` (52.3 dB).
+The residual phase misses the locked 0.8 deg row on the extracted detmix: the 30 samples have a
+mean of 0.21 deg and a sigma of 0.27 deg, where the same bench on the schematic gave 0.00 and
+0.084 deg (0.255 deg in all). The drawing adds a systematic offset and spreads it, and the cause is
+not found yet, so the row and the project's 0.35 deg target stand in `signoff/pending`. Every other
+transistor row is met at every corner. The stretch row (48 dB at typical) is met by irr at 50.7 dB.
+The closed loop holds its control at 134, 83, 109 and 166 mV (tt, ss_cold, ss_hot, ff_cold)
+against the model-calibrated 118, 76, 94 and 149 mV, and raises READY at 2.54 us from EN. Before
+the drawn detmix entered the benches, the same run on the schematic held 52.0 to 52.8 dB after a
+wake-up, and `make wakeup` recorded 52.3 dB at typical in `runs/wakeup.csv`.
 
 The model rows (wake-up time, hold rejection, loop margin and the model's agreement with the
 transistors) and the sequencer's bench, reset test and flow are not built yet and stand in
-`signoff/pending`, as does the I/Q gain ratio at ss_hot. There the bench's `iq_gain_err` gives only
-0.38 % of gain error, because a longer rfmix load lowers the quad's Vds enough to take back a
-quarter of its gain change, so the irr figure at ss_hot is optimistic by the difference.
+`signoff/pending`.
 
 ### Mismatch
 
 `make wakeup-mismatch` ran the closed-loop wake-up at typical on eight fixed mismatch seeds of the
-whole macro (`runs/wakeup_mismatch.csv`). The held rejection spreads from 24.7 to 47.3 dB (median
-near 32 dB), far below the nominal 52.3 dB, with the held control between -100 and 239 mV. irr on
-the first two seeds, with the plates at the control that squares LO2 at the IF mixer quad gates,
-gave 34.9 and 48.0 dB, where the closed loop held 35.3 and 24.7 dB. So part of the loss is I/Q error
-after the quad gates, and part is a detection null that moves by up to about 7 deg under mismatch
-of the detector's neighbours, since detmix alone keeps its offset within 0.26 deg. The cause is not
-found yet and is listed in `signoff/pending`.
+whole macro, with the detmix schematic (`runs/wakeup_mismatch.csv`). The held rejection spreads from
+24.7 to 47.3 dB (median near 32 dB), far below the nominal 52.3 dB, with the held control between
+-100 and 239 mV. irr on the first two seeds, with the plates at the control that squares LO2 at the
+IF mixer quad gates, gave 34.9 and 48.0 dB, where the closed loop held 35.3 and 24.7 dB. So part of
+the loss is I/Q error after the quad gates, and part is a detection null that moves by up to about 7
+deg under mismatch of the detector's neighbours, since detmix alone keeps its offset within 0.26
+deg. The cause is not found yet and is listed in `signoff/pending`.
 
 ### Crossed corners
 
@@ -94,7 +96,8 @@ the quad (ABCDDCBA) and the folding sources and cascodes (ABBA) are common-centr
 and the common-mode devices are mirrored. CH+ and CH- and C1 and C2 are 2 x 4 common-centroid MIM
 arrays inside rings of shorted dummies. VCP and VCN run side by side between two VSS shields,
 because a hold net beside a node that floats in hold picked up 50 pA more than its twin in the first
-extraction. `signoff run signoff/detmix.toml` (kind analog) on a clean clone of commit ebe3fa2 gave:
+extraction. `signoff run signoff/detmix.toml` (kind analog), as `.ci/run` runs it on a clean clone of commit
+525c33f, gave SIGNOFF PASS:
 
 | item | result |
 |---|---|
@@ -107,16 +110,14 @@ extraction. `signoff run signoff/detmix.toml` (kind analog) on a clean clone of 
 | planted fault: one CH plate unconnected | caught by LVS |
 
 The differential limit is 0.46 deg of droop in 1 ms at the largest delay slope (53 deg/V) on the
-low-cap 3.14 pF plate, and the per-side limit is 0.1 V of common-mode droop in 1 ms. The benches of
-`signoff/daeweavercal.toml` still simulate the detmix schematic, because stab_det opens its loops by
-altering series resistors by their schematic names, which the extracted netlist renumbers. This
-stands in `signoff/pending`.
+low-cap 3.14 pF plate, and the per-side limit is 0.1 V of common-mode droop in 1 ms. Every bench of
+`signoff/daeweavercal.toml` simulates this extracted detmix (capacitance only).
 
 ### Bench details
 
 The top cell's `iq_gain_err` moves the I-path rfmix load lengths up and the Q-path ones down by
-1.25 times half of it each, so that the first-IF amplitude ratio is 1 + iq_gain_err, which irr
-prints. The detmix control reference is 8/13 of VDD. The delay bench holds the plates at the pairs
+1.25 times half of it each and widens the bleeds with the loads, so that the first-IF amplitude
+ratio is 1 + iq_gain_err at every corner, which irr prints. The detmix control reference is 8/13 of VDD. The delay bench holds the plates at the pairs
 that detmix can reach about it (0.22 V differential at 1.62 V, where the track switches keep 0.15 V
 of overdrive only above 0.885 V, and 0.34 V at 1.8 and 1.98 V). `make track-ron` records the track
 switches' on-resistance over the control range at ss_cold in `runs/track_ss_cold.csv`.
@@ -124,8 +125,8 @@ switches' on-resistance over the control range at ss_cold in `runs/track_ss_cold
 ## Getting started
 
 The project needs the tools of this machine: ngspice 45 with d_cosim and Icarus Verilog (ivlng),
-Icarus Verilog 13, Python 3 with NumPy and pytest, GNU make, the SKY130 PDK under `$PDK_ROOT`, and
-`signoff`, the sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` means signed off;
+Icarus Verilog 13, Magic, Netgen and KLayout for the drawn detmix, Python 3 with NumPy and pytest,
+GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` means signed off;
 `SIGNOFF OPEN` means that every failure is on the pending list.
 
 ```
@@ -133,7 +134,8 @@ make wakeup     # one closed-loop wake-up on transistors at typical, recorded in
 make test       # the measurement and model tests
 ```
 
-`make signoff` runs the whole sign-off, and `make bench BENCH=delay CORNER=ss_cold` runs one
+`make signoff` runs the whole sign-off of the macro, `signoff run signoff/detmix.toml` that of the
+drawn detmix (after `make layout`), and `make bench BENCH=delay CORNER=ss_cold` runs one
 sign-off bench at one corner. Block benches used while designing are in `benches/blocks/` and run
 through `signoff sim` at any locked corner with `make block BENCH=track_ron CORNER=ss_cold`.
 `make crossed`, `make wakeup-mismatch` and `make track-ron` record the longer runs in `runs/`.
