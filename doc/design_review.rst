@@ -220,7 +220,7 @@ the plan's own review), against the design as it stands:
      - Rejection before calibration was computed, not simulated.
      - moderate
      - irr also runs the image with both plates at the control common mode.
-     - irr prints ``irr_uncal_db`` at every corner (29.0 dB at tt).
+     - irr prints ``irr_uncal_db`` at every corner (about 29 dB).
    * - F1, C6
      - 33 pA of differential hold leakage droops 0.55 deg at 52 deg/V on 3.14 pF, 39.4 dB.
      - serious

@@ -71,8 +71,8 @@ transistors) and the sequencer's bench, reset test and flow are not built yet an
 `make wakeup-mismatch` ran the closed-loop wake-up at typical on eight fixed mismatch seeds of the
 whole macro, with the detmix schematic (`runs/wakeup_mismatch.csv`). The held rejection spreads from
 24.7 to 47.3 dB (median near 32 dB), far below the nominal 52.3 dB, with the held control between
--100 and 239 mV. irr on the first two seeds, with the plates at the control that squares LO2 at the
-IF mixer quad gates, gave 34.9 and 48.0 dB, where the closed loop held 35.3 and 24.7 dB. So part of
+-100 and 239 mV. irr on the first two seeds (`signoff sim` of irr at tt with two samples, on the detmix schematic),
+with the plates at the control that squares LO2 at the IF mixer quad gates, gave 34.9 and 48.0 dB, where the closed loop held 35.3 and 24.7 dB. So part of
 the loss is I/Q error after the quad gates, and part is a detection null that moves by up to about 7
 deg under mismatch of the detector's neighbours, since detmix alone keeps its offset within 0.26
 deg. The cause is not found yet and is listed in `signoff/pending`.
