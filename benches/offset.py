@@ -22,13 +22,13 @@ EDGE = 17.5e-9
 LO_ROUT = 10e3
 
 # WAKE-UP TIMING
-# BIAS from 1 ns, OC from 251 ns with S1-S2 opening at 563.5 ns, TRK from 626 ns
-T_OC_END = 563.5e-9
-T_TRACK = 626e-9
+# BIAS from 1 ns, OC from 251 ns with S1-S2 opening at 813.5 ns, TRK from 876 ns
+T_OC_END = 813.5e-9
+T_TRACK = 876e-9
 
 # The residual window opens 200 ns into TRK, once the charge shared between the output capacitors
 # and the plates through the loop-pole resistors (about 35 ns) has settled.
-T_RESIDUAL = 826e-9
+T_RESIDUAL = 1076e-9
 
 
 def lo_levels(vdd):

@@ -19,9 +19,9 @@ aseq [dclk drstn den] [denrx dencal doc dtrk drsth dcalreq dready] seq_model
 abr_out [denrx dencal doc dtrk drsth dcalreq dready] [enrx encal oc trk rsth calreq ready] to_analog
 
 * STIMULUS
-* Calibration tone from 250 ns (late in BIAS) until 3.05 us, then the wanted tone until 3.55 us.
+* Calibration tone from 250 ns (late in BIAS) until 3.30 us, then the wanted tone until 3.80 us.
 xlo lo1ip lo1in lo1qp lo1qn lo2ip lo2in lo2qp lo2qn lo_quad lo2_error_deg=4
-xrf rfp rfn rf_pair amp=40m fa=1100.2e6 ta_on=250n ta_off=3.05u fb=900e6 tb_on=3.05u tb_off=4u
+xrf rfp rfn rf_pair amp=40m fa=1100.2e6 ta_on=250n ta_off=3.30u fb=900e6 tb_on=3.30u tb_off=4.25u
 
 * MACRO
 xdut rfp rfn lo1ip lo1in lo1qp lo1qn lo2ip lo2in lo2qp lo2qn ifp ifn iref enrx encal oc trk rsth vdd 0
@@ -38,14 +38,14 @@ save v(ifp) v(ifn) v(xdut.vcp) v(xdut.vcn) v(ready) v(trk)
 
 * Every node starts at 0 V, so the hold plates start discharged as after a long sleep.
 * An .ic card would do the same, but ngspice 45 crashes on .ic or .nodeset beside d_cosim.
-tran 10p 3.55u 0 100p uic
+tran 10p 3.80u 0 100p uic
 
 let vif = v(ifp) - v(ifn)
 let vcd = v(xdut.vcp) - v(xdut.vcn)
 let vcm = (v(xdut.vcp) + v(xdut.vcn))/2
 meas tran t_ready when v(ready)=0.8 rise=1
-meas tran vc_held find vcd at=3.0u
-meas tran vcm_held find vcm at=3.0u
+meas tran vc_held find vcd at=3.25u
+meas tran vcm_held find vcm at=3.25u
 let ready_us = t_ready*1e6
 let vc_held_mv = vc_held*1e3
 let vcm_held_mv = vcm_held*1e3

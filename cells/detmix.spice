@@ -83,16 +83,20 @@ XRIB vrefi rbi VSS sky130_fd_pr__res_high_po w=0.35 l=112
 XMREFIEN rbi EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT NETWORK
-XCCP INP xp sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF coupling, corner near 0.9 MHz with the bias resistor
-XCCN INN xn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* the bottom plate's substrate capacitance goes on the driven side, away from the input low-pass
+XCCP xp INP sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF coupling, corner near 0.9 MHz with the bias resistor
+XCCN xn INN sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XRLPP xp gp VSS sky130_fd_pr__res_high_po w=0.35 l=19 $ with the gate load and the coupling capacitor, -20 deg at 14.8 MHz
 XRLPN xn gn VSS sky130_fd_pr__res_high_po w=0.35 l=19
 XCGP gp VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCGN gn VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XRBP gp vrefi VSS sky130_fd_pr__res_high_po w=0.35 l=98
 XRBN gn vrefi VSS sky130_fd_pr__res_high_po w=0.35 l=98
-XMSHN gp sh gn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input short
-XMSHP gp sh_b gn VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two halves facing opposite ways, so the short's gate lines kick both inputs alike when it opens
+XMSHN1 gp sh gn VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input short
+XMSHN2 gn sh gp VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSHP1 gp sh_b gn VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSHP2 gn sh_b gp VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * the gates sit at the control common mode, precharged with the plates because the IF moves at wake-up
 XMPCHPN gp rst vcmb VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPCHPP gp rst_b vcmb VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -109,10 +113,12 @@ XMQ3 fp LON dp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 XMQ4 fn LON dn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * FOLDED CASCODE
+* 10 um fingers, drawn as such, because 5 um fingers halve the output resistance and double the
+* offset left after cancellation
 XMFP fp pbias VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ 75 uA folding source, wide for a low Vdsat
 XMFN fn pbias VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
-XMPCP yp vbpc fp VDD sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ weak inversion for the output swing
-XMPCN yn vbpc fn VDD sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
+XMPCP yp vbpc fp VDD sky130_fd_pr__pfet_01v8 w=96 l=1 nf=20 ad=13.92 as=15.31 pd=101.8 ps=111.36 $ weak inversion for the output swing
+XMPCN yn vbpc fn VDD sky130_fd_pr__pfet_01v8 w=96 l=1 nf=20 ad=13.92 as=15.31 pd=101.8 ps=111.36
 XMNCP yp vbnc nbp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNCN yn vbnc nbn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLCP nbp vnlg VSS VSS sky130_fd_pr__nfet_01v8 w=6.6 l=1 ad=1.914 as=1.914 pd=13.78 ps=13.78 $ whole load under common-mode control, 20 uA at balance, so mismatch stays in range
@@ -128,18 +134,19 @@ XMCA2 VDD vref cta VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.
 XMCB1 cmd yn ctb VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCB2 VDD vref ctb VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCMD cmd cmd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short for a low threshold, keeps the common-mode pair saturated
-XMCMM vnl cmd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMVNL vnl vnl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCMM vnl cmd VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three times the sensed current, so the load gates' pole stays far above the loop's crossing
+XMVNL vnl vnl VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMVNLOFF vnl en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRCMB vnl vnlg VSS sky130_fd_pr__res_high_po w=0.69 l=1 $ loop-breaking point of stab_det, about 1 kohm
 
 * OFFSET CANCELLATION
-XMS1N yp sns s1p VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ S1
-XMS1P yp sns_b s1p VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS2N yn sns s1n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ S2
-XMS2P yn sns_b s1n VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRS1 s1p c1p VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ with C1, a 1.6 MHz pole that keeps the chopped ripple off C1 when S1 opens
-XRS2 s1n c1n VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XRS1 yp s1p VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ with C1, a 3.2 MHz pole, twice the offset loop crossing, that keeps most of the chopped ripple off C1
+XRS2 yn s1n VSS sky130_fd_pr__res_high_po w=0.35 l=100
+* S1 and S2 sit at C1 and C2, so nothing shares charge with them once open
+XMS1N s1p sns c1p VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ S1, smallest, as its charge lands on C1
+XMS1P s1p sns_b c1p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS2N s1n sns c1n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ S2
+XMS2P s1n sns_b c1n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC1 c1p VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XC2 c1n VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XROCP c1p c1pg VSS sky130_fd_pr__res_high_po w=0.69 l=1 $ loop-breaking points of stab_det

@@ -33,7 +33,8 @@ set nmos {
     {XMBNCOFF   nfet_01v8  vbnc     en_b     VSS      0.42   0.15  1}
     {XMREFEN    nfet_01v8  rbot     EN       VSS      2      0.15  1}
     {XMREFIEN   nfet_01v8  rbi      EN       VSS      2      0.15  1}
-    {XMSHN      nfet_01v8_lvt gp       sh       gn       1      0.15  1}
+    {XMSHN1     nfet_01v8_lvt gp       sh       gn       0.5    0.15  1}
+    {XMSHN2     nfet_01v8_lvt gn       sh       gp       0.5    0.15  1}
     {XMPCHPN    nfet_01v8_lvt gp       rst      vcmb     1      0.15  1}
     {XMPCHNN    nfet_01v8_lvt gn       rst      vcmb     1      0.15  1}
     {DUMMY      nfet_01v8  VSS      VSS      VSS      5      0.5   1}
@@ -58,18 +59,18 @@ set nmos {
     {DUMMY      nfet_01v8_lvt VSS      VSS      VSS      2      0.5   1}
     {XMNCP      nfet_01v8  yp       vbnc     nbp      4      0.5   1}
     {XMNCN      nfet_01v8  yn       vbnc     nbn      4      0.5   1}
-    {XMLCP      nfet_01v8  nbp      vnlg     VSS      3.3    1     2}
-    {XMLCN      nfet_01v8  nbn      vnlg     VSS      3.3    1     2}
+    {XMLCP      nfet_01v8  nbp      vnlg     VSS      6.6    1     1}
+    {XMLCN      nfet_01v8  nbn      vnlg     VSS      6.6    1     1}
     {XMCTA      nfet_01v8  cta      IB       VSS      1.2    1     1}
     {XMCTB      nfet_01v8  ctb      IB       VSS      1.2    1     1}
     {XMCA1      nfet_01v8_lvt cmd      yp       cta      1      2     1}
     {XMCA2      nfet_01v8_lvt VDD      vref     cta      1      2     1}
     {XMCB2      nfet_01v8_lvt VDD      vref     ctb      1      2     1}
     {XMCB1      nfet_01v8_lvt cmd      yn       ctb      1      2     1}
-    {XMVNL      nfet_01v8  vnl      vnl      VSS      1      1     1}
+    {XMVNL      nfet_01v8  vnl      vnl      VSS      3      1     1}
     {XMVNLOFF   nfet_01v8  vnl      en_b     VSS      0.42   0.15  1}
-    {XMS1N      nfet_01v8_lvt yp       sns      s1p      2      0.15  1}
-    {XMS2N      nfet_01v8_lvt yn       sns      s1n      2      0.15  1}
+    {XMS1N      nfet_01v8_lvt s1p      sns      c1p      0.42   0.15  1}
+    {XMS2N      nfet_01v8_lvt s1n      sns      c1n      0.42   0.15  1}
     {XM1        nfet_01v8  fp       c1pg     ssp      2      1     1}
     {XM2        nfet_01v8  fn       c1ng     ssn      2      1     1}
     {XMSTP      nfet_01v8  ssp      IB       VSS      2      1     1}
@@ -114,15 +115,16 @@ set pmos {
     {XMBPC      pfet_01v8  vbps     vbpc     vbpc     4.8    1     10}
     {XMBPCOFF   pfet_01v8  vbpc     EN       VDD      0.42   0.15  1}
     {XMBNCS     pfet_01v8  vbnc     pref     VDD      3      0.5   2}
-    {XMSHP      pfet_01v8_lvt gp       sh_b     gn       1      0.35  1}
+    {XMSHP1     pfet_01v8_lvt gp       sh_b     gn       0.5    0.35  1}
+    {XMSHP2     pfet_01v8_lvt gn       sh_b     gp       0.5    0.35  1}
     {XMPCHPP    pfet_01v8_lvt gp       rst_b    vcmb     1      0.35  1}
     {XMPCHNP    pfet_01v8_lvt gn       rst_b    vcmb     1      0.35  1}
-    {DUMMY      pfet_01v8  VDD      VDD      VDD      5      1     1}
-    {XMFP_0     pfet_01v8  VDD      pbias    fp       5      1     12}
-    {XMFN_0     pfet_01v8  VDD      pbias    fn       5      1     12}
-    {XMFN_1     pfet_01v8  VDD      pbias    fn       5      1     12}
-    {XMFP_1     pfet_01v8  VDD      pbias    fp       5      1     12}
-    {DUMMY      pfet_01v8  VDD      VDD      VDD      5      1     1}
+    {DUMMY      pfet_01v8  VDD      VDD      VDD      10     1     1}
+    {XMFP_0     pfet_01v8  VDD      pbias    fp       10     1     6}
+    {XMFN_0     pfet_01v8  VDD      pbias    fn       10     1     6}
+    {XMFN_1     pfet_01v8  VDD      pbias    fn       10     1     6}
+    {XMFP_1     pfet_01v8  VDD      pbias    fp       10     1     6}
+    {DUMMY      pfet_01v8  VDD      VDD      VDD      10     1     1}
     {DUMMY      pfet_01v8  VDD      VDD      VDD      4.8    1     1}
     {XMPCP_0    pfet_01v8  fp       vbpc     yp       4.8    1     10}
     {XMPCN_0    pfet_01v8  fn       vbpc     yn       4.8    1     10}
@@ -130,9 +132,9 @@ set pmos {
     {XMPCP_1    pfet_01v8  fp       vbpc     yp       4.8    1     10}
     {DUMMY      pfet_01v8  VDD      VDD      VDD      4.8    1     1}
     {XMCMD      pfet_01v8  cmd      cmd      VDD      1      0.2   1}
-    {XMCMM      pfet_01v8  vnl      cmd      VDD      1      0.2   1}
-    {XMS1P      pfet_01v8_lvt yp       sns_b    s1p      4      0.35  1}
-    {XMS2P      pfet_01v8_lvt yn       sns_b    s1n      4      0.35  1}
+    {XMCMM      pfet_01v8  vnl      cmd      VDD      3      0.2   1}
+    {XMS1P      pfet_01v8_lvt s1p      sns_b    c1p      0.42   0.35  1}
+    {XMS2P      pfet_01v8_lvt s1n      sns_b    c1n      0.42   0.35  1}
     {XMRYP      pfet_01v8_lvt yp       rst_b    yn       2      0.35  1}
     {XMTRPP     pfet_01v8_lvt ytp      trk_b    VCP      4.5    0.35  4}
     {XMTRNP     pfet_01v8_lvt ytn      trk_b    VCN      4.5    0.35  4}
@@ -147,6 +149,7 @@ set pmos {
 # RESISTORS
 # name, first end, second end, width, length, segments
 set resistors {
+    {XRCMB    vnl      vnlg     0.69  1      1}
     {XRBPC    VDD      vbps     0.35  26     1}
     {XRU01    VDD      rt1      0.35  14     1}
     {XRU02    rt1      rt2      0.35  14     1}
@@ -167,9 +170,8 @@ set resistors {
     {XRLPN    xn       gn       0.35  19     1}
     {XRBP     gp       vrefi    0.35  98     4}
     {XRBN     gn       vrefi    0.35  98     4}
-    {XRCMB    vnl      vnlg     0.69  1      1}
-    {XRS1     s1p      c1p      0.35  200    8}
-    {XRS2     s1n      c1n      0.35  200    8}
+    {XRS1     yp       s1p      0.35  100    4}
+    {XRS2     yn       s1n      0.35  100    4}
     {XROCP    c1p      c1pg     0.69  1      1}
     {XROCN    c1n      c1ng     0.69  1      1}
     {XRDEG    ssp      ssn      0.35  60     2}
@@ -181,8 +183,8 @@ set resistors {
 # CAPACITORS
 # name, top plate, bottom plate, w, l
 set capacitors {
-    {XCCP  INP  xp   27  27}
-    {XCCN  INN  xn   27  27}
+    {XCCP  xp   INP  27  27}
+    {XCCN  xn   INN  27  27}
     {XCGP  gp   VSS  5   5}
     {XCGN  gn   VSS  5   5}
     {XCOP  yp   VSS  16  16}
@@ -548,8 +550,11 @@ foreach cap $capacitors {
 
 # CHANNEL
 # Nets are packed onto m4 tracks from the left, a net taking the lowest track that is free over its span.
-# The hold nets run last, side by side over one span between two VSS shields, so that both plates see
-# the same neighbours. Without the shields the VCN track ran beside the reset buffer's floating nodes,
+# A VSS shield runs the length of the channel between every two tracks. Without them the switch drives
+# (sns_b, rst, trk_on) ran beside one side of the chopped and held nodes and put 0.28 deg of
+# offset into the extracted detmix.
+# The hold nets run last, side by side over one span between two shields, so that both plates see
+# the same neighbours. Without those shields the VCN track ran beside the reset buffer's floating nodes,
 # whose drift in hold charged VCN at 50 pA more than VCP.
 set shielded {VCP VCN}
 set spans [dict create]
@@ -583,20 +588,21 @@ foreach item [lsort -real -index 1 $packed] {
     } else {
         lset ends $index $high
     }
-    dict set tracks [lindex $item 0] [grid [expr {$ychannel + 0.5 + 0.8 * $index}]]
+    dict set tracks [lindex $item 0] [grid [expr {$ychannel + 0.5 + 1.6 * $index}]]
 }
-set index [llength $ends]
 set shields {}
-foreach net [list {} {*}$shielded {}] {
-    set y [grid [expr {$ychannel + 0.5 + 0.8 * $index}]]
-    if {$net eq {}} {
-        lappend shields $y
-    } else {
-        dict set tracks $net $y
-    }
-    incr index
+for {set index 0} {$index < [llength $ends]} {incr index} {
+    lappend shields [grid [expr {$ychannel + 1.3 + 1.6 * $index}]]
 }
-set ytopchannel [grid [expr {$ychannel + 0.5 + 0.8 * $index}]]
+set y [expr {$ychannel + 0.5 + 1.6 * [llength $ends]}]
+foreach net $shielded {
+    dict set tracks $net [grid $y]
+    set y [expr {$y + 0.8}]
+}
+lappend shields [grid $y]
+set ytopchannel [grid [expr {$y + 0.8}]]
+set channellow [expr {[tcl::mathfunc::min {*}[lmap item $risers {lindex $item 1}]] - 1.2}]
+set channelhigh [expr {[tcl::mathfunc::max {*}[lmap item $risers {lindex $item 1}]] + 1.2}]
 
 load detmix -silent
 set target detmix
@@ -624,16 +630,21 @@ foreach net $nets {
     rect m4 [expr {$low - 0.4}] [expr {$y - 0.2}] [expr {$high + 0.4}] [expr {$y + 0.2}]
 }
 
-# HOLD SHIELDS
-# Each shield takes a via onto every VSS riser that crosses it.
+# SHIELDS
+# Each shield takes a via onto every VSS riser that crosses it, and a shield that none crosses stops the run.
 foreach y $shields {
-    rect m4 [expr {$holdlow - 1.2}] [expr {$y - 0.2}] [expr {$holdhigh + 1.2}] [expr {$y + 0.2}]
+    rect m4 $channellow [expr {$y - 0.2}] $channelhigh [expr {$y + 0.2}]
+    set ties 0
     foreach item $shifted {
         lassign $item net x yriser
         set ytrack [dict get $tracks $net]
-        if {$net eq "VSS" && $x > $holdlow - 1.0 && $x < $holdhigh + 1.0 && $y > min($yriser, $ytrack) && $y < max($yriser, $ytrack)} {
+        if {$net eq "VSS" && $y > min($yriser, $ytrack) && $y < max($yriser, $ytrack)} {
             via3 $x $y
+            incr ties
         }
+    }
+    if {$ties == 0} {
+        error "shield at y = $y um crosses no VSS riser"
     }
 }
 

@@ -8,9 +8,9 @@ import numpy as np
 
 from measure import tonefit
 
-# Fit windows inside the deck's tone schedule (image until 3.05 us, then wanted)
-IMAGE_WINDOW = (2.65e-6, 3.05e-6)
-WANTED_WINDOW = (3.15e-6, 3.55e-6)
+# Fit windows inside the deck's tone schedule (image until 3.30 us, then wanted)
+IMAGE_WINDOW = (2.90e-6, 3.30e-6)
+WANTED_WINDOW = (3.40e-6, 3.80e-6)
 SOURCE_AMPLITUDE = 40e-3
 
 # Two periods of the 6.8 MHz beat before TRK opens, clear of the opening edge

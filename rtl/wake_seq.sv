@@ -16,7 +16,7 @@ module wake_seq (
 
     // PHASE LENGTHS IN CLOCK CYCLES
     localparam int BIAS_CYCLES = 8;
-    localparam int OC_CYCLES   = 12;
+    localparam int OC_CYCLES   = 20;  // the offset loop rings near 1.4 MHz and needs 0.56 us to settle
     localparam int CAL_CYCLES  = 56;
     localparam int HOLD_CYCLES = 2;
 
