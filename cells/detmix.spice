@@ -86,10 +86,10 @@ XMREFIEN rbi EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * the bottom plate's substrate capacitance goes on the driven side, away from the input low-pass
 XCCP xp INP sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF coupling, corner near 0.9 MHz with the bias resistor
 XCCN xn INN sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XRLPP xp gp VSS sky130_fd_pr__res_high_po w=0.35 l=19 $ with the gate load and the coupling capacitor, -20 deg at 14.8 MHz
-XRLPN xn gn VSS sky130_fd_pr__res_high_po w=0.35 l=19
-XCGP gp VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCGN gn VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* The gate line's wiring, about 200 fF in the drawn cell, is the low-pass capacitor, so no MIM is
+* added here. With one the drawn cell lagged 31 deg against 20 deg on the schematic.
+XRLPP xp gp VSS sky130_fd_pr__res_high_po w=0.35 l=12 $ with the gate load and its wiring, -20 deg at 14.8 MHz when drawn
+XRLPN xn gn VSS sky130_fd_pr__res_high_po w=0.35 l=12
 XRBP gp vrefi VSS sky130_fd_pr__res_high_po w=0.35 l=98
 XRBN gn vrefi VSS sky130_fd_pr__res_high_po w=0.35 l=98
 * two halves facing opposite ways, so the short's gate lines kick both inputs alike when it opens

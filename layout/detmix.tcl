@@ -166,8 +166,8 @@ set resistors {
     {XRU13    rb7      rbot     0.35  14     1}
     {XRIT     VDD      vrefi    0.35  70     4}
     {XRIB     vrefi    rbi      0.35  112    4}
-    {XRLPP    xp       gp       0.35  19     1}
-    {XRLPN    xn       gn       0.35  19     1}
+    {XRLPP    xp       gp       0.35  12     1}
+    {XRLPN    xn       gn       0.35  12     1}
     {XRBP     gp       vrefi    0.35  98     4}
     {XRBN     gn       vrefi    0.35  98     4}
     {XRS1     yp       s1p      0.35  100    4}
@@ -185,8 +185,6 @@ set resistors {
 set capacitors {
     {XCCP  xp   INP  27  27}
     {XCCN  xn   INN  27  27}
-    {XCGP  gp   VSS  5   5}
-    {XCGN  gn   VSS  5   5}
     {XCOP  yp   VSS  16  16}
     {XCON  yn   VSS  16  16}
 }
