@@ -92,11 +92,13 @@ XRLPP xp gp VSS sky130_fd_pr__res_high_po w=0.35 l=12 $ with the gate load and i
 XRLPN xn gn VSS sky130_fd_pr__res_high_po w=0.35 l=12
 XRBP gp vrefi VSS sky130_fd_pr__res_high_po w=0.35 l=98
 XRBN gn vrefi VSS sky130_fd_pr__res_high_po w=0.35 l=98
-* two halves facing opposite ways, so the short's gate lines kick both inputs alike when it opens
-XMSHN1 gp sh gn VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input short
-XMSHN2 gn sh gp VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSHP1 gp sh_b gn VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSHP2 gn sh_b gp VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Two halves facing opposite ways, so the short's gate lines kick both inputs alike when it opens.
+* Wide, because Vaux already switches during OC and any IF left across the short is demodulated
+* and cancelled as offset. With 0.5 um halves the wake-up at tt held 43 dB instead of 52 dB.
+XMSHN1 gp sh gn VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ input short
+XMSHN2 gn sh gp VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMSHP1 gp sh_b gn VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMSHP2 gn sh_b gp VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * the gates sit at the control common mode, precharged with the plates because the IF moves at wake-up
 XMPCHPN gp rst vcmb VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPCHPP gp rst_b vcmb VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -240,6 +240,30 @@ the plan's own review), against the design as it stands:
      - moderate
      - The flow configuration names the kit's slow and fast Liberty and applies the derate.
      - The flow bench, not built yet (pending ``seq_flow``).
+   * - L2
+     - On the extracted detmix the offset bench read 1.01 deg (|mean| + 3 sigma) against 0.255 deg
+       on the schematic: switch drives beside one side of the chopped nodes, an offset loop that
+       still rang when S1-S2 opened, folding sources drawn with half-width fingers and an input
+       low-pass that took the gate wiring as extra capacitance.
+     - serious
+     - VSS shields between all channel tracks, OC of 20 cycles with 100 um sense resistors, S1-S2 at
+       C1, fingers as in the schematic, input low-pass without its MIM, split input short.
+     - Locked ``residual_phase`` and project ``offset_target`` on the extracted detmix (offset, 30
+       samples); stab_det ``oc_pm_deg`` at every corner.
+   * - L4
+     - With OC long enough for the offset loop, Vaux switches during OC, and the image residual left
+       across a narrow input short was demodulated and cancelled as offset (43 dB after a wake-up at
+       tt).
+     - serious
+     - Input short of two 5 um halves (NMOS and PMOS).
+     - selfcal at every corner with the drawn detmix (``selfcal_corners``).
+   * - L3
+     - The shields loaded the CMFB's mirror nodes, and the detmix common-mode margin fell to 30 deg
+       at tt on the extracted cell.
+     - serious
+     - The mirror into the load gates carries three times the sensed current, and its loop-breaking
+       resistor sits beside the loads.
+     - Locked ``det_cmfb_pm`` at every corner on the extracted detmix.
    * - X1
      - The 8/13 VDD reference puts the control common mode at 0.99 V at 1.62 V, and with the
        plates at their extremes the vdelay control tails and slow-path tail leave saturation at

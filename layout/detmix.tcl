@@ -33,8 +33,8 @@ set nmos {
     {XMBNCOFF   nfet_01v8  vbnc     en_b     VSS      0.42   0.15  1}
     {XMREFEN    nfet_01v8  rbot     EN       VSS      2      0.15  1}
     {XMREFIEN   nfet_01v8  rbi      EN       VSS      2      0.15  1}
-    {XMSHN1     nfet_01v8_lvt gp       sh       gn       0.5    0.15  1}
-    {XMSHN2     nfet_01v8_lvt gn       sh       gp       0.5    0.15  1}
+    {XMSHN1     nfet_01v8_lvt gp       sh       gn       5      0.15  1}
+    {XMSHN2     nfet_01v8_lvt gn       sh       gp       5      0.15  1}
     {XMPCHPN    nfet_01v8_lvt gp       rst      vcmb     1      0.15  1}
     {XMPCHNN    nfet_01v8_lvt gn       rst      vcmb     1      0.15  1}
     {DUMMY      nfet_01v8  VSS      VSS      VSS      5      0.5   1}
@@ -115,8 +115,8 @@ set pmos {
     {XMBPC      pfet_01v8  vbps     vbpc     vbpc     4.8    1     10}
     {XMBPCOFF   pfet_01v8  vbpc     EN       VDD      0.42   0.15  1}
     {XMBNCS     pfet_01v8  vbnc     pref     VDD      3      0.5   2}
-    {XMSHP1     pfet_01v8_lvt gp       sh_b     gn       0.5    0.35  1}
-    {XMSHP2     pfet_01v8_lvt gn       sh_b     gp       0.5    0.35  1}
+    {XMSHP1     pfet_01v8_lvt gp       sh_b     gn       5      0.35  1}
+    {XMSHP2     pfet_01v8_lvt gn       sh_b     gp       5      0.35  1}
     {XMPCHPP    pfet_01v8_lvt gp       rst_b    vcmb     1      0.35  1}
     {XMPCHNP    pfet_01v8_lvt gn       rst_b    vcmb     1      0.35  1}
     {DUMMY      pfet_01v8  VDD      VDD      VDD      10     1     1}

@@ -143,17 +143,24 @@ and the tails ran at the density of the IB diode. The tails now run at a quarter
 from a diode of their own, XRDEG went to 21 kohm so the slope does not rise, and XR1C went to
 0.5 kohm. The least margin is 26 mV (XMTS at ss_hot) and the slope fell at every locked corner.
 
-## Bias mirrors short at ss, -40 C (open)
-At ss, 1.62 V, -40 C the PMOS reference diode of the bias block needs about 1.47 V, which leaves the
-NMOS sink 0.15 V and puts it in triode, so every IB output gives 8.49 uA against 10 uA. A wider
+## Bias mirrors short at ss, -40 C
+At ss, 1.62 V, -40 C the PMOS reference diode of the bias block needed about 1.47 V, which left the
+NMOS sink 0.155 V against a Vdsat of 0.20 V, so every IB output gave 8.49 uA against 10 uA. A wider
 diode, mirrors and sink gave 9.56 uA, but the rfmix then compressed and the I/Q gain ratio fell to
-1.0029 at ss_cold, so the change was reverted. The bias must be mended together with the rfmix tail
-ratio. It is listed in `signoff/pending`.
+1.0029 at ss_cold. The diode and mirrors are now w = 16 um, l = 2 um (W/L 8 at the same area) and
+the sink w = 8 um, l = 4 um, which leaves the sink 0.17 V above Vdsat and gives 9.62 uA there. The
+rfmix tail now has 2 um fingers like its reference, so the narrow-width term cancels, and the bleeds
+carry 70 % of the pair current and widen with 0.45 of the trim, which keeps the switching quad at
+0.34 V or more at ss_cold and ss_hot and the gain ratio at 1.0047 to 1.0049. Attempts on the way:
+the bias fix alone (ratio 1.0038 at ss_cold, quad Vds 0.21 V), with the 2 um tail fingers only
+(1.0036 at ss_hot), bleeds at 0.67 and 0.53 of the trim (1.0041 and 1.0044 at ss_hot), and a
+PMOS-only widening (9.44 uA).
 
-## Main path gain at ff, 1.62 V, 105 C (open)
-The main path gives 10.8 dB at the crossed corner ff, 1.62 V, 105 C, against the 11 dB design
-target for the least-gain corner. The specification's 6 dB row is met there. It is listed in
-`signoff/pending`.
+## Main path gain at ff, 1.62 V, 105 C
+The main path gave 10.8 dB at the crossed corner ff, 1.62 V, 105 C against the 11 dB design target
+for the least-gain corner, because the rfmix pair's gm falls hot. The rfmix input pair is now
+w = 12 um (3.2 mS at 105 C), which gives 11.6 dB there. A 14 um pair gave 1.9 dB more and was left
+out because it widens the spread over the corners.
 
 ## Two sims of one bench share a folder
 `signoff sim` refuses a second run of the same configuration and bench while the first holds its
@@ -206,3 +213,40 @@ A longer load lowers the rfmix quad's Vds, which at ss, 1.62 V, 105 C took back 
 gain change. The trim now widens the bleed sources with the load (0.95 times its fraction), so the
 load's DC drop stays put, and the ratio is 1.0047 to 1.0050 at every locked corner (wanted run of
 irr at each corner with the trim alone).
+
+## Offset residual tripled by the drawing
+With detmix drawn, the offset bench read |mean| + 3 sigma of 1.01 deg against 0.255 deg on the
+schematic. Runs of the extracted devices without their wiring capacitance gave 0.31 deg, so the
+wiring was the cause, in four ways.
+- The channel packed every net on adjacent m4 tracks, so switch drives ran beside one side of the
+  chopped and held nodes (fp beside sns_b and rst, 15 to 17 fF on one side only) and gave 0.28 deg
+  of offset without mismatch. A VSS shield now runs between every two tracks.
+- The offset loop rings near 1.4 MHz (second pole RS1 C1 at 1.6 MHz, 50 deg margin) and had 16 %
+  overshoot left when S1-S2 opened after 312 ns, so the residual followed the correction held on
+  C1. OC is now 20 clock cycles (0.56 us with S1-S2 closed), and the sense resistors are 100 um,
+  which puts the RS1 C1 pole at 3.2 MHz and the loop margin at 56 deg or more. S1-S2 now sit at C1
+  and are the smallest devices, so nothing shares charge with C1 once they open.
+- Drawn as 24 fingers of 5 um, the folding sources had half the output resistance of the
+  schematic's 12 fingers of 10 um. They are drawn as the schematic has them.
+- The input low-pass took about 200 fF of gate wiring beside its 50 fF MIM, so the drawn cell lagged
+  31 deg against 20 deg and lost a third of its gain, which the residual is referred through. The
+  MIM is gone and the series resistor is 12 um.
+The input short is also drawn as two halves facing opposite ways, because its gate lines coupled
+1.3 and 2.2 fF more onto one input. The extracted residual is now 0.32 deg. Each change was run
+with the offset bench's 30 samples, whose draws move with every netlist change, so single steps read
+noisily: shields 1.01 to 1.01 deg, S1-S2 at C1 0.74, folding fingers 0.89, four times C1 0.94 (taken
+back), longer OC with the split input short 0.58, sense resistors halved 0.58, input low-pass 0.32.
+
+## CMFB margin lost to the shields
+The shields between tracks added capacitance to the CMFB's high-impedance nets, and the detmix
+common-mode margin fell from 57 deg (schematic) to 30 deg at tt on the extracted cell. The caps on
+vnl, vnlg and cmd alone accounted for it. The mirror into the load gates now carries three times
+the sensed current (XMCMM and XMVNL w = 3 um), and its loop-breaking resistor sits first in the
+resistor row beside the loads, which gives 70 deg or more at every corner.
+
+## Image residual cancelled as offset
+With OC lengthened to 20 cycles, Vaux switches through most of OC, and the closed-loop wake-up at tt
+fell from 52.0 to 43.2 dB with the held control at 101 mV instead of 128 mV (detmix schematic, the
+same with the drawn cell). The input short of 0.5 um halves left part of the IF across the gates,
+and with Vaux switching the offset loop demodulated the image residual and cancelled it as offset,
+so CAL stopped short of the true null. With 5 um halves the same run holds 52.4 dB at 126 mV.
