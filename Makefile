@@ -39,14 +39,14 @@ wakeup: rtl layout
 	mv $(BUILD)/wakeup.csv runs/wakeup.csv
 
 # MISMATCH WAKE-UPS
-# Eight fixed mismatch seeds of the whole macro at typical, run in parallel.
+# Eight fixed mismatch seeds of the whole macro at typical, four at a time. Every block runs as its
+# schematic here, which keeps a run near 12 minutes; the sign-off run judges the drawn detmix.
 MISMATCH_SAMPLES := 8
-wakeup-mismatch: rtl layout
+MISMATCH_RUN := signoff sim $(CONFIG) selfcal --corner tt --samples $(MISMATCH_SAMPLES) --schematic -j 4
+wakeup-mismatch: rtl
 	mkdir -p $(BUILD)
-	signoff sim $(CONFIG) selfcal --corner tt --samples $(MISMATCH_SAMPLES) --out $(BUILD)/wakeup_mismatch \
-	  2>&1 | tee $(BUILD)/wakeup_mismatch.log
-	$(PYTHON) -m measure.mismatch $(BUILD)/wakeup_mismatch/spec/selfcal tt "$(NETLIST)" \
-	  "signoff sim $(CONFIG) selfcal --corner tt --samples $(MISMATCH_SAMPLES)" \
+	$(MISMATCH_RUN) --out $(BUILD)/wakeup_mismatch 2>&1 | tee $(BUILD)/wakeup_mismatch.log
+	$(PYTHON) -m measure.mismatch $(BUILD)/wakeup_mismatch/spec/selfcal tt "schematic" "$(MISMATCH_RUN)" \
 	  irr_db image_mv wanted_mv vc_held_mv vcm_held_mv ready_us ripple_peak_mv > $(BUILD)/wakeup_mismatch.csv
 	mv $(BUILD)/wakeup_mismatch.csv runs/wakeup_mismatch.csv
 
