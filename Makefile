@@ -52,7 +52,7 @@ wakeup-mismatch: rtl
 
 # CROSSED CORNERS
 # Every block's shortest bench at the three crossed corners, recorded in runs/crossed.csv.
-crossed:
+crossed: layout
 	mkdir -p $(BUILD)
 	signoff sim benches/crossed/crossed.toml rfmix ifmix bias mainpath delay stab_aux stab_det \
 	  --corner ss_cold_low,ff_hot_1v62,ff_cold_high -j 2 --out $(BUILD)/crossed 2>&1 | tee $(BUILD)/crossed.log

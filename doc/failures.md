@@ -250,3 +250,13 @@ fell from 52.0 to 43.2 dB with the held control at 101 mV instead of 128 mV (det
 same with the drawn cell). The input short of 0.5 um halves left part of the IF across the gates,
 and with Vaux switching the offset loop demodulated the image residual and cancelled it as offset,
 so CAL stopped short of the true null. With 5 um halves the same run holds 52.4 dB at 126 mV.
+
+## Schematic and drawn detmix disagree on the tracking CMFB (open)
+At ff, 1.62 V, 105 C (a crossed corner) stab_det on the detmix schematic finds no unity-gain
+crossing in the tracking common-mode loop (DC gain 0.75, outputs 109 mV above the reference), while
+the extracted cell of the same commit gives a DC gain of 1235 there. The device sizes of the CMFB
+match one for one. Widening the mirror (XMCMM 3.5, 4 and 4.5 um) or the loads (9.9 um) restores
+the schematic there, but each cut the offset-cancellation common-mode gain of the drawn cell at
+ss_cold below the project's 20 (19.9, 19.6 and 13.3 with wider sense tails), so they were taken
+back. The crossed-corner benches now simulate the drawn detmix, as sign-off does, and the cause of
+the difference is not found.
