@@ -21,7 +21,7 @@ will, which is then listed in ``signoff/pending``.
        resumes at CAL cycle 55 on a stale control.
      - serious
      - EN low clears ``wake_seq`` to OFF asynchronously. Release goes through a two-flop
-       synchronizer, and the sequence is 80 cycles (2.50 us).
+       synchronizer, and the sequence is 88 cycles (2.75 us).
      - ``rtl/wake_seq.sv``. The self-checking seq bench that drops EN in every phase with CLK
        stopped is not built yet (pending ``seq_bench``).
    * - R2
@@ -272,3 +272,20 @@ the plan's own review), against the design as it stands:
      - Quarter-density control tails from their own diode, a 21 kohm degeneration and a 0.5 kohm
        XR1C.
      - ``make block BENCH=vdelay`` margins; delay at every corner; ``make crossed``.
+   * - X2
+     - At the crossed corners the bias mirrors gave 8.49 uA at ss, 1.62 V, -40 C (sink in triode)
+       and the main path 10.8 dB at ff, 1.62 V, 105 C.
+     - moderate
+     - Bias diode and mirrors at W/L 8, wider sink, rfmix tail on 2 um fingers, 12 um input pair,
+       bleeds at 70 % of the pair current widening with 0.45 of the trim.
+     - ``make crossed`` (``runs/crossed.csv``): 9.62 uA and 11.7 dB; ``iq_gain_ratio`` at every
+       locked corner.
+   * - M1
+     - Under whole-macro mismatch the wake-up held 24.7 to 47.3 dB, because the rfmix gate bias
+       brought Vaux up only after OC had begun, and because seed 1 carries 2.3 % of I/Q gain
+       mismatch from the tail mirrors.
+     - serious
+     - rfmix string at 75 uA without a pass device in the mirrors, OC until 0.81 us, four times the
+       area in the rfmix reference and bleed mirrors.
+     - ``make wakeup-mismatch`` (``runs/wakeup_mismatch.csv``). The gain mismatch that the loop
+       cannot correct remains, and the row ``mismatch`` stays in ``signoff/pending``.

@@ -28,39 +28,42 @@ opens the track switches, powers the calibration paths down and raises READY.
 ## Results
 
 Every figure below is from ngspice on transistors, with the detection mixer drawn and extracted
-(capacitance only) and the other blocks as schematics with estimated wire loads. They come from one
-whole `signoff run signoff/daeweavercal.toml` on a clean clone of commit 2318ef2 (its report is
-`build/signoff/daeweavercal/report.json`), whose spec and goals checks ended OPEN with every failing
-item on the pending list. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res
-and cap high), ss_hot (ss, 1.62 V, 105 C, res and cap high) and ff_cold (ff, 1.98 V, -40 C, res and
-cap low).
+(capacitance only) and the other blocks as schematics with estimated wire loads. They come from the
+whole `signoff run signoff/daeweavercal.toml` that `.ci/run` made on a clean clone of commit 57e51ef
+(its report is `build/signoff/daeweavercal/report.json`), whose spec and goals checks ended OPEN with
+every failing item on the pending list. The locked corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 105 C, res and cap high) and ff_cold (ff,
+1.98 V, -40 C, res and cap low).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| held rejection after a full wake-up | >= 42 dB | 48.3 dB | 51.1 dB | 48.6 dB | 50.7 dB | selfcal |
-| calibrated rejection at the model-calibrated control | >= 42 dB | 50.7 dB | 50.4 dB | 48.8 dB | 51.0 dB | irr |
+| held rejection after a full wake-up | >= 42 dB | 52.6 dB | 51.1 dB | 51.8 dB | 53.3 dB | selfcal |
+| calibrated rejection at the model-calibrated control | >= 42 dB | 51.2 dB | 51.8 dB | 49.2 dB | 51.2 dB | irr |
 | rejection before calibration (plates at the common mode) | | 28.9 dB | 28.9 dB | 29.0 dB | 28.9 dB | irr |
-| conversion gain | >= 6 dB | 14.6 dB | 17.1 dB | 14.2 dB | 14.2 dB | irr |
-| I/Q correction range at 115 MHz | >= 6 deg | 11.3 deg | 11.7 deg | 9.5 deg | 8.8 deg | delay |
-| residual phase after offset cancellation, \|mean\| + 3 sigma of 30 samples | <= 0.8 deg | **1.01 deg** | | | | offset |
-| receive-mode power | <= 11 mW | 8.45 mW | | | | power |
-| power-down current | <= 2 uA | 0.0085 uA | | | | sleep |
+| conversion gain | >= 6 dB | 15.0 dB | 18.2 dB | 14.9 dB | 15.2 dB | irr |
+| I/Q correction range at 115 MHz | >= 6 deg | 11.2 deg | 10.4 deg | 9.0 deg | 8.7 deg | delay |
+| residual phase after offset cancellation, \|mean\| + 3 sigma of 30 samples | <= 0.8 deg | 0.447 deg | | | | offset |
+| receive-mode power | <= 11 mW | 8.90 mW | | | | power |
+| power-down current | <= 2 uA | 0.011 uA | | | | sleep |
 | auxmix CMFB phase margin (DC loop gain) | >= 45 deg | 68.2 deg (31.7 dB) | 66.6 deg (33.1 dB) | 72.3 deg (31.0 dB) | 65.4 deg (31.9 dB) | stab_aux |
-| detmix CMFB phase margin (DC loop gain) | >= 45 deg | 52.9 deg (118) | 50.9 deg (60) | 62.1 deg (55) | 47.4 deg (176) | stab_det |
-| detmix offset-loop phase margin (DC loop gain) | >= 45 deg | 52.9 deg (396) | 50.6 deg (461) | 52.6 deg (234) | 52.9 deg (550) | stab_det |
-| detmix reset-buffer phase margin (DC loop gain) | >= 45 deg | 119.8 deg (27) | 88.2 deg (28) | 111.3 deg (23) | 116.1 deg (31) | stab_det |
-| control ripple peak before TRK opens, at 53 deg/V | <= 0.10 deg (own) | 0.035 deg | 0.035 deg | 0.022 deg | 0.066 deg | selfcal |
-| I/Q first-IF amplitude ratio, iq_gain_err = 0.005 | 1.005 +- 0.0005 (own) | 1.0049 | 1.0049 | 1.0047 | 1.0049 | irr |
+| detmix CMFB phase margin (DC loop gain) | >= 45 deg | 70.1 deg (65) | 70.4 deg (23) | 71.0 deg (30) | 69.6 deg (66) | stab_det |
+| detmix offset-loop phase margin (DC loop gain) | >= 45 deg | 62.4 deg (892) | 55.8 deg (1067) | 60.1 deg (474) | 62.5 deg (1512) | stab_det |
+| detmix reset-buffer phase margin (DC loop gain) | >= 45 deg | 115.7 deg (27) | 89.7 deg (28) | 110.9 deg (23) | 109.3 deg (31) | stab_det |
+| control ripple peak before TRK opens, at 53 deg/V | <= 0.10 deg (own) | 0.014 deg | 0.017 deg | 0.007 deg | 0.036 deg | selfcal |
+| I/Q first-IF amplitude ratio, iq_gain_err = 0.005 | 1.005 +- 0.0005 (own) | 1.0048 | 1.0049 | 1.0048 | 1.0047 | irr |
 
-The residual phase misses the locked 0.8 deg row on the extracted detmix: the 30 samples have a
-mean of 0.21 deg and a sigma of 0.27 deg, where the same bench on the schematic gave 0.00 and
-0.084 deg (0.255 deg in all). The drawing adds a systematic offset and spreads it, and the cause is
-not found yet, so the row and the project's 0.35 deg target stand in `signoff/pending`. Every other
-transistor row is met at every corner. The stretch row (48 dB at typical) is met by irr at 50.7 dB.
-The closed loop holds its control at 134, 83, 109 and 166 mV (tt, ss_cold, ss_hot, ff_cold)
-against the model-calibrated 118, 76, 94 and 149 mV, and raises READY at 2.54 us from EN. Before
-the drawn detmix entered the benches, the same run on the schematic held 52.0 to 52.8 dB after a
-wake-up, and `make wakeup` recorded 52.3 dB at typical in `runs/wakeup.csv`.
+Every transistor row of the specification is met at every corner with the drawn detmix, and the
+stretch row (48 dB at typical) is met by irr at 51.2 dB and by the wake-up at 52.6 dB. The closed
+loop holds its control at 125, 83, 104 and 160 mV (tt, ss_cold, ss_hot, ff_cold) against the
+model-calibrated 120, 86, 100 and 151 mV, and raises READY at 2.79 us from EN. `make wakeup` recorded
+the same 52.6 dB at typical in `runs/wakeup.csv`. The offset bench's 0.447 deg misses the project's
+own 0.35 deg design target, which stands in `signoff/pending`. The input short that keeps the image
+residual out of the offset loop widened the spread from 0.325 deg, and its charge at opening is not
+mended yet.
+
+The sequence now holds OC for 20 clock cycles instead of 12 (88 cycles, 2.75 us), because the offset
+loop rings near 1.4 MHz and needed about 0.56 us to settle on the drawn cell. That leaves 0.25 us of
+the 3 us wake-up.
 
 The model rows (wake-up time, hold rejection, loop margin and the model's agreement with the
 transistors) and the sequencer's bench, reset test and flow are not built yet and stand in
@@ -68,22 +71,24 @@ transistors) and the sequencer's bench, reset test and flow are not built yet an
 
 ### Mismatch
 
-`make wakeup-mismatch` ran the closed-loop wake-up at typical on eight fixed mismatch seeds of the
-whole macro, with the detmix schematic (`runs/wakeup_mismatch.csv`). The held rejection spreads from
-24.7 to 47.3 dB (median near 32 dB), far below the nominal 52.3 dB, with the held control between
--100 and 239 mV. irr on the first two seeds (`signoff sim` of irr at tt with two samples, on the detmix schematic),
-with the plates at the control that squares LO2 at the IF mixer quad gates, gave 34.9 and 48.0 dB, where the closed loop held 35.3 and 24.7 dB. So part of
-the loss is I/Q error after the quad gates, and part is a detection null that moves by up to about 7
-deg under mismatch of the detector's neighbours, since detmix alone keeps its offset within 0.26
-deg. The cause is not found yet and is listed in `signoff/pending`.
+`make wakeup-mismatch` runs the closed-loop wake-up at typical on eight fixed mismatch seeds of the
+whole macro, every block as its schematic (`runs/wakeup_mismatch.csv`). On a clean clone of 57e51ef the
+held rejection spreads from 31.9 to 54.1 dB (median 43.1 dB, three seeds under the 42 dB row),
+against 52.7 dB without mismatch in the same run, where the design before the longer OC phase and
+the faster rfmix bias held 24.7 to 47.3 dB. The loop corrects random phase mismatch but not random
+gain mismatch, and seed 1 carries about 2.3 % of I/Q gain mismatch from the tail mirrors, which
+limits it to about 39 dB however well the phase is held. This stands in `signoff/pending`.
 
 ### Crossed corners
 
 `make crossed` ran each block's shortest bench at ss, 1.62 V, -40 C with res and cap low; ff,
-1.62 V, 105 C; and ff, 1.98 V, -40 C with res and cap high (`runs/crossed.csv`). Every locked row
-that those benches print is met there. Two of the project's own design targets are missed: the main
-path gives 10.8 dB at ff, 1.62 V, 105 C against 11 dB, and the bias mirrors give 8.49 uA at ss,
-1.62 V, -40 C against 9 uA. Both stand in `signoff/pending`.
+1.62 V, 105 C; and ff, 1.98 V, -40 C with res and cap high, with the drawn detmix
+(`runs/crossed.csv`, on a clean clone of 57e51ef). Every locked row that those benches print is met
+there, and so are the project's own targets: the main path gives 11.7 dB at ff, 1.62 V, 105 C (11 dB
+target) and the bias mirrors 9.62 uA at ss, 1.62 V, -40 C (9 uA). Both had missed before the bias
+sink and the rfmix pair and tail were mended (`doc/failures.md`). On the detmix schematic the
+tracking CMFB shows no loop gain at ff, 1.62 V, 105 C, where the drawn cell keeps 1235; the cause of
+the difference is not found yet.
 
 ### Detection mixer layout
 
@@ -94,19 +99,20 @@ device generators (`layout/detmix.tcl`, built by `make layout`). The NMOS row an
 below a routing channel, and the PMOS row and the MIM arrays above it. The input pair (ABBAABBA),
 the quad (ABCDDCBA) and the folding sources and cascodes (ABBA) are common-centroid with dummies,
 and the common-mode devices are mirrored. CH+ and CH- and C1 and C2 are 2 x 4 common-centroid MIM
-arrays inside rings of shorted dummies. VCP and VCN run side by side between two VSS shields,
-because a hold net beside a node that floats in hold picked up 50 pA more than its twin in the first
-extraction. `signoff run signoff/detmix.toml` (kind analog), as `.ci/run` runs it on a clean clone of commit
-525c33f, gave SIGNOFF PASS:
+arrays inside rings of shorted dummies. A VSS shield runs between every two channel tracks, because
+switch drives beside one side of the chopped nodes put 0.28 deg of offset into the first drawing,
+and VCP and VCN run side by side between two of them, because a hold net beside a node that floats
+in hold picked up 50 pA more than its twin. `signoff run signoff/detmix.toml` (kind analog), as
+`.ci/run` ran it on a clean clone of commit 57e51ef, gave SIGNOFF PASS:
 
 | item | result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
 | LVS | 150 devices and 13 ports matched |
-| area | 80,741 um2 (669.7 x 120.3 um) |
-| extracted wiring capacitance | 3682 fF |
-| differential hold leakage, \|mean\| + 3 sigma of 30 samples at ff, 1.98 V, 105 C | 4.39 pA (limit 27.2 pA) |
-| larger plate's leakage, 30 samples at ff, 1.98 V, 105 C | 3.2 to 29.2 pA (limit 314 pA) |
+| area | 91,353 um2 (625.4 x 145.9 um) |
+| extracted wiring capacitance | 5850 fF |
+| differential hold leakage, \|mean\| + 3 sigma of 30 samples at ff, 1.98 V, 105 C | 4.26 pA (limit 27.2 pA) |
+| larger plate's leakage, 30 samples at ff, 1.98 V, 105 C | 3.8 to 35.8 pA (limit 314 pA) |
 | planted fault: one CH plate unconnected | caught by LVS |
 
 The differential limit is 0.46 deg of droop in 1 ms at the largest delay slope (53 deg/V) on the

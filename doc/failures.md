@@ -171,18 +171,21 @@ A pfet_01v8 of W = 1 um and L = 0.25 um stops ngspice with a fatal model error (
 detmix CMFB and reset-buffer devices use L = 0.2 um.
 
 ## Calibration lost under whole-macro mismatch (open)
-Eight fixed mismatch seeds of the whole macro at typical hold 24.7 to 47.3 dB after a full
-wake-up, against 52.3 dB without mismatch, with the held control anywhere from -100 to 239 mV. On
-seeds 1 and 2, irr with LO2 squared at the IF mixer quad gates gives 34.9 and 48.0 dB, where the loop
-holds 35.3 and 24.7 dB. Two effects are seen. An I/Q error remains after the quad gates, which
-squaring LO2 there cannot remove (the quad thresholds' mismatch against the slow LO2 edges is a
-candidate). The detection null also moves by up to about 7 deg, although detmix alone keeps its
-offset within 0.26 deg, so the error enters through its neighbours (the auxmix output or the IF
-spurs during CAL). A probe run of the selfcal deck on seeds 1 and 2, which also saved Vaux and the
-detmix gate difference up to 2.5 us (not kept in the repository), shows that at the end of CAL the
-gate difference times the sign of Vaux still averages 1.05 mV and 5.75 mV. In the circuit the
-detector therefore carries up to about 5.7 mV of input-referred offset after cancellation, against
-the 0.5 mV that the offset bench reads for detmix alone. The cause is not found yet.
+Eight fixed mismatch seeds of the whole macro at typical held 24.7 to 47.3 dB after a full wake-up,
+against 52.3 dB without mismatch. Probe runs of the selfcal deck (not kept in the repository) found
+two causes.
+- The rfmix gate bias charged from about 10 uA into some 3 pF and was still rising at 1.2 us, so the
+  first IF, and with it Vaux, came up 0.57 to 0.97 us after EN, in or after OC. The offset loop then
+  cancelled a seed-dependent offset with the LO port static, 5.7 mV input-referred on seed 2. The
+  rfmix string now carries 75 uA and its mirrors start without a pass device, so the first IF is up
+  0.28 us after EN at every corner, and OC lasts until 0.81 us.
+- Seed 1 carries 2.3 % of I/Q gain mismatch, 1.5 % of it already at the rfmix outputs from the tail
+  mirrors of rfmix and bias, which the phase loop cannot correct. The rfmix reference and bleed
+  mirrors now have four times their area, which took the simulated tail ratio's sigma from 8.1 % to
+  4.8 % over 80 operating-point seeds.
+`make wakeup-mismatch` now holds 31.9 to 54.1 dB over the same eight seeds (median 43.1 dB), and
+three seeds stay under 42 dB. The remaining loss is gain mismatch, which the loop cannot correct,
+so the entry stays open in `signoff/pending`.
 
 ## Hold plates charged by a floating neighbour
 The first extracted hold bench gave 20.6 pA on VCP and 75 pA on VCN. The VCN track ran beside vcmf,
