@@ -58,8 +58,12 @@ def verdicts(log_text):
 
 
 def netlist(log_text):
-    match = re.search(r"^Not a sign-off\. (\w+)", log_text, re.MULTILINE)
-    return match.group(1).lower() if match else "unknown"
+    """What signoff simulated, as it says so: 'schematic of rfmix, auxmix' leaves the other cells drawn."""
+    match = re.search(r"^Not a sign-off\. ([^;]+);", log_text, re.MULTILINE)
+    if match is None:
+        return "unknown"
+    text = match.group(1).strip()
+    return text[0].lower() + text[1:]
 
 
 def records(log_text, benches, corners, rows, command):

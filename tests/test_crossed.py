@@ -51,7 +51,7 @@ def test_row_verdict_and_failed_run_are_kept():
     crashed = [r for r in table if r[0] == "rfmix" and r[1] == "ff_hot_1v62"]
     assert len(crashed) == 1 and crashed[0][6] == "run failed"
     assert crashed[0][7].startswith("ngspice: Error")
-    assert all(r[4] == "schematic" for r in table)
+    assert all(r[4] == "schematic of rfmix, auxmix" for r in table)
 
 
 def test_missing_figure_of_a_row_is_listed():

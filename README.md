@@ -58,7 +58,8 @@ loop holds its control at 125, 83, 104 and 160 mV (tt, ss_cold, ss_hot, ff_cold)
 model-calibrated 120, 86, 100 and 151 mV, and raises READY at 2.79 us from EN. `make wakeup` recorded
 the same 52.6 dB at typical in `runs/wakeup.csv`. The offset bench's 0.447 deg misses the project's
 own 0.35 deg design target, which stands in `signoff/pending`. The input short that keeps the image
-residual out of the offset loop widened the spread from 0.325 deg, and its charge at opening is not
+residual out of the offset loop widened the spread from 0.325 deg (offset bench with the narrow short,
+extracted, commit c0351e7), and its charge at opening is not
 mended yet.
 
 The sequence now holds OC for 20 clock cycles instead of 12 (88 cycles, 2.75 us), because the offset
@@ -87,7 +88,8 @@ limits it to about 39 dB however well the phase is held. This stands in `signoff
 there, and so are the project's own targets: the main path gives 11.7 dB at ff, 1.62 V, 105 C (11 dB
 target) and the bias mirrors 9.62 uA at ss, 1.62 V, -40 C (9 uA). Both had missed before the bias
 sink and the rfmix pair and tail were mended (`doc/failures.md`). On the detmix schematic the
-tracking CMFB shows no loop gain at ff, 1.62 V, 105 C, where the drawn cell keeps 1235; the cause of
+tracking CMFB shows no loop gain at ff, 1.62 V, 105 C (DC gain 0.75, `make crossed` on a clean clone
+of ada8660 with the schematic), where the drawn cell keeps 1235 (`runs/crossed.csv`); the cause of
 the difference is not found yet.
 
 ### Detection mixer layout

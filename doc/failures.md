@@ -237,7 +237,7 @@ wiring was the cause, in four ways.
 The input short is also drawn as two halves facing opposite ways, because its gate lines coupled
 1.3 and 2.2 fF more onto one input. The extracted residual is now 0.32 deg. Each change was run
 with the offset bench's 30 samples, whose draws move with every netlist change, so single steps read
-noisily: shields 1.01 to 1.01 deg, S1-S2 at C1 0.74, folding fingers 0.89, four times C1 0.94 (taken
+noisily: shields 1.01 deg (mean from 0.21 to -0.09 deg), S1-S2 at C1 0.74, folding fingers 0.89, four times C1 0.94 (taken
 back), longer OC with the split input short 0.58, sense resistors halved 0.58, input low-pass 0.32.
 
 ## CMFB margin lost to the shields
@@ -263,3 +263,9 @@ the schematic there, but each cut the offset-cancellation common-mode gain of th
 ss_cold below the project's 20 (19.9, 19.6 and 13.3 with wider sense tails), so they were taken
 back. The crossed-corner benches now simulate the drawn detmix, as sign-off does, and the cause of
 the difference is not found.
+
+## Hand-run ngspice drew other mismatch
+Decks run by hand with ngspice, outside `signoff sim`, started without the kit's HSPICE
+compatibility mode (`set ngbehavior=hsa`), which signoff writes into its own start-up file. The same
+offset deck then read +0.41 deg where signoff read -0.21 deg, because the mismatch draws differ. A
+hand run now uses the same start-up lines, and its log must say "Compatibility modes selected: hs a".
