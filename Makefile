@@ -6,7 +6,7 @@ BUILD := build
 CONFIG := signoff/daeweavercal.toml
 NETLIST := schematic with detmix extracted
 
-.PHONY: all rtl wakeup wakeup-mismatch test signoff bench block crossed track-ron clean
+.PHONY: all rtl wakeup wakeup-mismatch test signoff bench block crossed track-ron flow clean
 
 all: rtl
 
@@ -58,6 +58,11 @@ crossed: layout
 	  --corner ss_cold_low,ff_hot_1v62,ff_cold_high -j 2 --out $(BUILD)/crossed 2>&1 | tee $(BUILD)/crossed.log
 	$(PYTHON) -m measure.crossed benches/crossed/crossed.toml $(BUILD)/crossed.log runs/crossed.csv \
 	  "signoff sim benches/crossed/crossed.toml rfmix ifmix bias mainpath delay stab_aux stab_det --corner ss_cold_low,ff_hot_1v62,ff_cold_high -j 2"
+
+# SEQUENCER THROUGH THE STOCK FLOW
+# Work folders go to build/flow.
+flow:
+	$(PYTHON) flow/run.py
 
 # TESTS
 test:
