@@ -22,8 +22,8 @@ will, which is then listed in ``signoff/pending``.
      - serious
      - EN low clears ``wake_seq`` to OFF asynchronously. Release goes through a two-flop
        synchronizer, and the sequence is 88 cycles (2.75 us).
-     - ``rtl/wake_seq.sv``. The self-checking seq bench that drops EN in every phase with CLK
-       stopped is not built yet (pending ``seq_bench``).
+     - seq bench (``tb/wake_seq_tb.sv`` against ``tb/wake_seq_model.sv``): EN dropped in every
+       cycle of the sequence with CLK stopped, then a clean wake. Row ``seq_bench``.
    * - R2
      - With CH at 0 V after a long sleep the vdelay control pair is off, no LO2 reaches the quads,
        and OC cancels a static-quad offset that returns as about 2.5 deg.
@@ -37,7 +37,8 @@ will, which is then listed in ``signoff/pending``.
      - serious
      - Every loop term is closed at the least-gain corner (tau <= 300 ns, static loop gain
        >= 100, gain >= 11 dB there, tau >= 60 ns at ff_cold).
-     - irr at every corner. The model's wakeup and loop_pm rows are not built yet.
+     - irr at every corner, and the model's wakeup and loop_pm rows at every corner, which print
+       tau and the DC loop gain beside the margin.
    * - R4
      - The 0.8 deg offset row beside 0.53 deg of corner terms gives 38.5 dB.
      - serious
@@ -47,15 +48,15 @@ will, which is then listed in ``signoff/pending``.
      - 40 pA of differential leakage on 2 pF droops 0.8 deg in 1 ms.
      - serious
      - CH >= 3 pF per side at the low-cap corner, leakage <= 40 pA at ff, 1.98 V, 105 C.
-     - CH is 3.3 pF per side at nominal in ``cells/detmix.spice``. The hold_irr row needs the
-       extracted hold bench and the model, not built yet.
+     - The model's hold_irr row at 105 C at every process corner, with CH and leakage from the
+       extracted detmix, and row ``hold_leak_diff`` of ``signoff/detmix.toml``.
    * - R6
      - An NMOS track switch is off at the ss_cold control, a PMOS one is 1.5 Mohm.
      - serious
      - Control common mode near 1.1 V, transmission-gate track switches, R_on times CH below
        tau/20.
-     - ``cells/detmix.spice`` and the selfcal run. The model's switch term at ss_cold is not
-       built yet.
+     - ``make track-ron`` and selfcal at ss_cold. The model's small-signal run takes its loop shape
+       through the closed track switches at every corner.
    * - R7
      - At a detector gain of 1250 the output clips near 0.2 deg, so the residual row could
        never fail.
@@ -68,7 +69,8 @@ will, which is then listed in ``signoff/pending``.
        0.14 to 0.23 deg on CH.
      - moderate
      - A low-pass ahead of detmix. Its phase counts in phi.
-     - selfcal at tt. The model's ripple term at every corner is not built yet.
+     - selfcal's ``control_ripple`` row, and the model's ripple and beat terms at every corner,
+       which count in its corner-plus-mismatch rejection.
    * - R9
      - The image run's fit basis held 215 and 130 MHz instead of 215.2 and 129.8 MHz.
      - moderate
@@ -94,8 +96,11 @@ The second review's cases, against the design as it stands:
      - serious
      - The extracted hold bench runs with fixed-seed mismatch at the calibrated control, and the
        model takes |mean| + 3 sigma of the differential leakage.
-     - Rule written into the model's pending entry. The model and the hold bench are not built
-       yet.
+     - The model runs the extracted hold deck on ten fixed mismatch seeds at each corner at 105 C
+       and takes |mean| + 3 sigma of the differential leakage. The plates sit at the control
+       common mode there, where RSTH leaves them, not at the calibrated control, because without
+       the loop plates set elsewhere drift with the detector's own output. The 30-sample row
+       ``hold_leak_diff`` of ``signoff/detmix.toml`` holds the same bound at ff, 1.98 V, 105 C.
    * - C2
      - Both plates leak about 1.2 nA at ff, 1.98 V, 105 C with the CMFB off, so the control common
        mode falls 0.4 V in 1 ms and the vdelay control pair loses its headroom, which the
@@ -103,7 +108,9 @@ The second review's cases, against the design as it stands:
      - serious
      - Leakage is limited per side as well as differentially, and the model evaluates vdelay
        phase and path gain at both drooped plate voltages after 1 ms.
-     - Rule written into the model's pending entry. Not built yet.
+     - Row ``hold_leak_side`` of ``signoff/detmix.toml``, and the model's hold part, which runs the
+       LO2 quadrature with both plates moved by 1 ms of the largest per-side leakage and the
+       differential bound, and takes the phase and the I/Q amplitude change into irr_hold_db.
    * - C3
      - Offset cancellation stores the chopped offset's ripple at whatever phase S1-S2 open, but
        a bench with one fixed LO phase can always open near the ripple's zero.
@@ -117,8 +124,10 @@ The second review's cases, against the design as it stands:
      - moderate
      - Both filters, tau of at least 100 ns at ff_cold, and the worst-phase beat in the
        model-calibrated control at every corner.
-     - detmix has the input low-pass (a pole near 55 MHz), and selfcal holds 55.2 dB at tt. The
-       model's beat term and the tau bound at ff_cold are not built yet.
+     - detmix has the input low-pass, selfcal holds the ripple row at every corner, and the model
+       prints the worst-phase beat (``beat_deg``) and tau at every corner. The held control is the
+       loop's own balance point, where the beat averages to zero, so the beat enters the
+       corner-plus-mismatch rejection rather than the calibrated control.
    * - C5
      - A 50 ns window is not a whole number of 67.6 ns LO periods, so a 5 mV chopped offset reads
        as 1.8 mV of DC and the transconductance reads up to 12 % low.
@@ -132,7 +141,9 @@ The second review's cases, against the design as it stands:
      - serious
      - Droop budget 0.46 deg and differential leakage at most 33 pA (or CH raised in
        proportion), with the 3 sigma detector offset in the hold figure.
-     - Rule written into the model's pending entry. Not built yet.
+     - The model's hold part: the starting phase error is the held residual plus the 3 sigma
+       detection offset, ripple, beat and 3 sigma noise, and it prints the leakage that would use
+       the 0.46 deg budget at each corner (``leak_allowed_pa``).
 
 The review of the first release, and of the plan for the second and third (findings F1 to F7 of
 the plan's own review), against the design as it stands:
@@ -239,7 +250,7 @@ the plan's own review), against the design as it stands:
      - The stock platform sets only typical Liberty, so CORNERS = slow fast stops.
      - moderate
      - The flow configuration names the kit's slow and fast Liberty and applies the derate.
-     - The flow bench, not built yet (pending ``seq_flow``).
+     - The flow bench (``flow/run.py``), rows ``flow_slow``, ``flow_fast`` and ``flow_violations``.
    * - L2
      - On the extracted detmix the offset bench read 1.01 deg (|mean| + 3 sigma) against 0.255 deg
        on the schematic: switch drives beside one side of the chopped nodes, an offset loop that

@@ -1,0 +1,79 @@
+"""Model-calibrated control: where the calibration loop holds the plates at a corner."""
+
+import numpy as np
+
+from model import detector, loop, macro
+
+
+def calibrated(setup):
+    """Held control and the loop's terms, from the detector and calibration-mode runs."""
+    det = detector.transient(setup)
+    small = detector.small_signal(setup)
+    probe = macro.CONTROL_PROBE
+    low = macro.calibration(setup, "cal_low", 0.0)
+    high = macro.calibration(setup, "cal_high", probe)
+    shifted = macro.calibration(setup, "cal_shift", 0.0, macro.LO2_ERROR_DEG + macro.PHASE_STEP_DEG)
+
+    axis = loop.phase_axis(low["residual"], shifted["residual"])
+    t_low, d_low = loop.components(low["residual"], axis)
+    t_high, d_high = loop.components(high["residual"], axis)
+    t_shift, _ = loop.components(shifted["residual"], axis)
+    reference = low["aux"] / abs(low["aux"]) + high["aux"] / abs(high["aux"])
+    phi = loop.detector_angle(axis, reference, det["skew_rad"])
+    points = [(0.0, t_low, d_low), (probe, t_high, d_high)]
+    null, output_slope = loop.null_control(points, phi)
+
+    frequency, network = small["input_network"]
+    delay = loop.group_delay(frequency, network, macro.F_IMAGE_IF)
+    frequency, track = small["track"]
+    integrator = loop.integrator_frequency(det["gain_per_s"], output_slope)
+    gain, _ = loop.loop_gain(frequency, track, integrator, delay)
+    dc_gain, pole = loop.low_frequency(frequency, gain)
+
+    # A loop without gain, or with the wrong sign, leaves the plates where RSTH set them.
+    if dc_gain > 0:
+        control = null * dc_gain / (1 + dc_gain)
+        tau = loop.time_constant(dc_gain, pole)
+    else:
+        control, tau = 0.0, None
+    try:
+        ugf, margin = loop.crossing(frequency, gain)
+    except loop.LoopError:
+        ugf, margin = None, None
+
+    t_slope, t_zero = loop.line([(0.0, t_low), (probe, t_high)])
+    d_slope, d_zero = loop.line([(0.0, d_low), (probe, d_high)])
+
+    # TRK opens at a random phase of the chopping ripple and the 6.8 MHz beat, so the held control
+    # is taken at their peaks, on the side that grows the phase error.
+    residual = abs(complex(t_slope * control + t_zero, d_slope * control + d_zero))
+    ripple = det["ripple_per_v"] * residual
+    beat = det["beat_per_v"] * 0.5 * (low["sum"] + high["sum"])
+    side = t_slope * control + t_zero
+    direction = (1.0 if side >= 0 else -1.0) * (1.0 if t_slope >= 0 else -1.0)
+    held = control + direction * (ripple + beat)
+    noise_frequency, noise_density = small["noise"]
+    noise_gain = np.interp(noise_frequency, frequency, gain.real) + 1j * np.interp(noise_frequency, frequency, gain.imag)
+    return {
+        "det": det,
+        "small": small,
+        "phi": phi,
+        "null": null,
+        "balance": control,
+        "control": held,
+        "ripple": ripple,
+        "beat": beat,
+        "delay": delay,
+        "integrator": integrator,
+        "ugf": ugf,
+        "margin": margin,
+        "dc_gain": dc_gain,
+        "pole": pole,
+        "tau": tau,
+        "t": (t_slope, t_zero),
+        "d": (d_slope, d_zero),
+        "phase_step": t_shift - t_low,
+        "sum": 0.5 * (low["sum"] + high["sum"]),
+        "uncalibrated": abs(low["residual"]),
+        "noise_rms": loop.closed_loop_noise(noise_frequency, noise_density, noise_gain),
+    }

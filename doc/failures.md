@@ -269,3 +269,25 @@ Decks run by hand with ngspice, outside `signoff sim`, started without the kit's
 compatibility mode (`set ngbehavior=hsa`), which signoff writes into its own start-up file. The same
 offset deck then read +0.41 deg where signoff read -0.21 deg, because the mismatch draws differ. A
 hand run now uses the same start-up lines, and its log must say "Compatibility modes selected: hs a".
+
+## Bleed fault too small to starve the quad
+The planted rfmix fault first widened the bleeds from 80 um to 110 um, which is the pair's whole
+current on paper. The rfmix block bench still gave 8.5 dB against 9.4 dB, and the model's
+calibration runs saw the image residual fall by only 8 %. The conversion gain is set by the pair's
+transconductance and the load, and the quad needs only the signal current, which it still got
+because the bleeds' drain voltage rose and their current fell. At twice the width (160 um) the
+bleeds take the whole pair current and the gain falls to -55 dB, which is the fault's patch now.
+
+## Model's calibration runs at the receive step
+The model's first calibration-mode runs used the irr bench's 25 ps step over 0.4 us and took
+6.5 minutes each, which would have put the model at about 30 CPU-minutes a corner. The runs now
+take the wake-up bench's 100 ps step over 0.2 us. The residual and auxiliary phasors moved by
+about 1 % between fit windows from 0.06 us to 0.4 us, which moves the held control by well under
+0.1 deg.
+
+## Noise estimate from a static LO
+The model's control noise comes from `.noise` on detmix with its LO port held static, since ngspice
+has no periodic noise analysis. In that state the input pair's flicker noise reaches the plates at
+baseband, where in the chopped detector it sits at 14.8 MHz and above, so the estimate is
+pessimistic. Its 3 sigma (about 0.2 deg at tt) is counted in the corner-plus-mismatch rejection and
+in the hold figure as it is.
