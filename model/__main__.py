@@ -2,6 +2,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -28,7 +29,13 @@ def main():
         phases = loop.sequence((spice.ROOT / "rtl" / "wake_seq.sv").read_text())
         cal = calibrated(setup)
         control = cal["control"]
-        path = macro.wanted(setup, control, short=True)
+        hot = setup["temp"] >= HOT_TEMP
+
+        # the hold deck does not depend on the control, so it runs beside the wanted tone
+        with ThreadPoolExecutor(2) as pool:
+            leaking = pool.submit(hold.leakage, setup) if hot else None
+            receiving = pool.submit(macro.wanted, setup, control, short=True)
+        path = receiving.result()
         wanted = path["wanted"]
 
         def errors(c):
@@ -64,9 +71,8 @@ def main():
             wake = loop.wakeup(close, open_, ready, settle)
 
         # hold
-        hot = setup["temp"] >= HOT_TEMP
         if hot:
-            leak = hold.leakage(setup)
+            leak = leaking.result()
             differential = hold.differential_bound(leak["samples"])
             side = hold.side_bound(leak["samples"])
             capacitance = min(leak["cap_p"], leak["cap_n"])
