@@ -64,6 +64,35 @@ crossed: layout
 flow:
 	$(PYTHON) flow/run.py
 
+# DATASHEET CURVES
+# The delay pair's correction over the held control's reach at four corners, beside the rejection
+# against the held phase error at typical, one ngspice run each at a time. The rejection sweep takes
+# the schematics, which give the same receive-mode figures as the extracted detmix in a quarter of
+# the time. A corner that fails is recorded as such, and the target then fails.
+CURVES := benches/curves/curves.toml
+CURVE_CORNERS := tt,ss_cold,ss_hot,ff_cold
+DELAY_SWEEP := signoff sim $(CURVES) delay_sweep --corner $(CURVE_CORNERS) -j 1
+IRR_SWEEP := signoff sim $(CURVES) irr_sweep --corner tt --schematic
+.PHONY: curves curves-delay curves-irr
+curves: rtl layout
+	$(MAKE) -j 2 curves-delay curves-irr
+
+curves-delay:
+	mkdir -p $(BUILD)/curves
+	$(DELAY_SWEEP) --out $(BUILD)/curves/delay 2>&1 | tee $(BUILD)/curves/delay_sweep.log
+	$(PYTHON) -m measure.curves $(BUILD)/curves/delay delay_sweep $(CURVE_CORNERS) \
+	  control_v,vcp_v,vcn_v,phase_deg,correction_deg "$(NETLIST)" "$(DELAY_SWEEP)" \
+	  > $(BUILD)/curves/delay_sweep.csv; status=$$?; \
+	  mv $(BUILD)/curves/delay_sweep.csv runs/delay_sweep.csv; exit $$status
+
+curves-irr:
+	mkdir -p $(BUILD)/curves
+	$(IRR_SWEEP) --out $(BUILD)/curves/irr 2>&1 | tee $(BUILD)/curves/irr_sweep.log
+	$(PYTHON) -m measure.curves $(BUILD)/curves/irr irr_sweep tt \
+	  control_v,vcp_v,vcn_v,phase_deg,phase_error_deg,image_mv,wanted_mv,irr_db,gain_ratio \
+	  schematic "$(IRR_SWEEP)" > $(BUILD)/curves/irr_sweep.csv; status=$$?; \
+	  mv $(BUILD)/curves/irr_sweep.csv runs/irr_sweep.csv; exit $$status
+
 # TESTS
 test:
 	$(PYTHON) -m pytest -q tests
