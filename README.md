@@ -27,48 +27,121 @@ opens the track switches, powers the calibration paths down and raises READY.
 
 ## Results
 
-Every figure below is from ngspice on transistors, with the detection mixer drawn and extracted
-(capacitance only) and the other blocks as schematics with estimated wire loads. They come from the
-whole `signoff run signoff/daeweavercal.toml` that `.ci/run` made on a clean clone of commit 57e51ef
-(its report is `build/signoff/daeweavercal/report.json`), whose spec and goals checks ended OPEN with
-every failing item on the pending list. The locked corners are tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 105 C, res and cap high) and ff_cold (ff,
-1.98 V, -40 C, res and cap low).
+The figures below are ngspice runs on transistors, with the detection mixer drawn and extracted
+(capacitance only) and the other blocks as schematics with estimated wire loads, or the model's
+figures, which it computes from block runs through the same netlists at the same corner. They come
+from four runs, each named in the table's last column:
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | bench |
-|---|---|---|---|---|---|---|
-| held rejection after a full wake-up | >= 42 dB | 52.6 dB | 51.1 dB | 51.8 dB | 53.3 dB | selfcal |
-| calibrated rejection at the model-calibrated control | >= 42 dB | 51.2 dB | 51.8 dB | 49.2 dB | 51.2 dB | irr |
-| rejection before calibration (plates at the common mode) | | 28.9 dB | 28.9 dB | 29.0 dB | 28.9 dB | irr |
-| conversion gain | >= 6 dB | 15.0 dB | 18.2 dB | 14.9 dB | 15.2 dB | irr |
-| I/Q correction range at 115 MHz | >= 6 deg | 11.2 deg | 10.4 deg | 9.0 deg | 8.7 deg | delay |
-| residual phase after offset cancellation, \|mean\| + 3 sigma of 30 samples | <= 0.8 deg | 0.447 deg | | | | offset |
-| receive-mode power | <= 11 mW | 8.90 mW | | | | power |
-| power-down current | <= 2 uA | 0.011 uA | | | | sleep |
-| auxmix CMFB phase margin (DC loop gain) | >= 45 deg | 68.2 deg (31.7 dB) | 66.6 deg (33.1 dB) | 72.3 deg (31.0 dB) | 65.4 deg (31.9 dB) | stab_aux |
-| detmix CMFB phase margin (DC loop gain) | >= 45 deg | 70.1 deg (65) | 70.4 deg (23) | 71.0 deg (30) | 69.6 deg (66) | stab_det |
-| detmix offset-loop phase margin (DC loop gain) | >= 45 deg | 62.4 deg (892) | 55.8 deg (1067) | 60.1 deg (474) | 62.5 deg (1512) | stab_det |
-| detmix reset-buffer phase margin (DC loop gain) | >= 45 deg | 115.7 deg (27) | 89.7 deg (28) | 110.9 deg (23) | 109.3 deg (31) | stab_det |
-| control ripple peak before TRK opens, at 53 deg/V | <= 0.10 deg (own) | 0.014 deg | 0.017 deg | 0.007 deg | 0.036 deg | selfcal |
-| I/Q first-IF amplitude ratio, iq_gain_err = 0.005 | 1.005 +- 0.0005 (own) | 1.0048 | 1.0049 | 1.0048 | 1.0047 | irr |
+- **A**: the whole `.ci/run` on a clean clone of commit 57e51ef, whose `signoff run` of
+  `signoff/daeweavercal.toml` ended `SIGNOFF OPEN` with every failure pending and whose run of
+  `signoff/detmix.toml` ended `SIGNOFF PASS`. The cells and these benches are unchanged since.
+- **B**: `.ci/run` on a clean clone of commit d0a220a, stopped after its irr bench had finished at
+  all four corners, because the whole run would not have ended within the session.
+- **C**: `signoff sim signoff/daeweavercal.toml model --corner tt,ss_cold,ss_hot,ff_cold -j 8` on
+  commit 6af4cbf, which also runs each corner at 105 C for the hold row.
+- **D**: `signoff sim signoff/daeweavercal.toml seq flow --corner tt` on commit 6af4cbf.
 
-Every transistor row of the specification is met at every corner with the drawn detmix, and the
-stretch row (48 dB at typical) is met by irr at 51.2 dB and by the wake-up at 52.6 dB. The closed
-loop holds its control at 125, 83, 104 and 160 mV (tt, ss_cold, ss_hot, ff_cold) against the
-model-calibrated 120, 86, 100 and 151 mV, and raises READY at 2.79 us from EN. `make wakeup` recorded
-the same 52.6 dB at typical in `runs/wakeup.csv`. The offset bench's 0.447 deg misses the project's
-own 0.35 deg design target, which stands in `signoff/pending`. The input short that keeps the image
-residual out of the offset loop widened the spread from 0.325 deg (offset bench with the narrow short,
-extracted, commit c0351e7), and its charge at opening is not
-mended yet.
+No whole `signoff run` of the final commit has finished, so this release has no verdict line of
+its own yet. The line that `.ci/run` prints for it is the verdict. Only `SIGNOFF PASS` is signed
+off. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot
+(ss, 1.62 V, 105 C, res and cap high) and ff_cold (ff, 1.98 V, -40 C, res and cap low).
 
-The sequence now holds OC for 20 clock cycles instead of 12 (88 cycles, 2.75 us), because the offset
-loop rings near 1.4 MHz and needed about 0.56 us to settle on the drawn cell. That leaves 0.25 us of
-the 3 us wake-up.
+| row | limit | tt | ss_cold | ss_hot | ff_cold | bench | run |
+|---|---|---|---|---|---|---|---|
+| held rejection after a full wake-up | >= 42 dB | 52.6 dB | 51.1 dB | 51.8 dB | 53.3 dB | selfcal | A |
+| calibrated rejection at the model-calibrated control | >= 42 dB | 52.7 dB | 52.0 dB | 51.7 dB | 54.1 dB | irr | B |
+| rejection before calibration (calibration run, plates at the common mode) | | 29.1 dB | 29.0 dB | 29.0 dB | 28.9 dB | irr | B |
+| conversion gain | >= 6 dB | 15.0 dB | 18.2 dB | 14.9 dB | 15.2 dB | irr | B |
+| I/Q first-IF amplitude ratio, iq_gain_err = 0.005 | 1.005 +- 0.0005 (own) | 1.0048 | 1.0049 | 1.0048 | 1.0047 | irr | B |
+| I/Q correction range at 115 MHz | >= 6 deg | 11.2 deg | 10.4 deg | 9.0 deg | 8.7 deg | delay | A |
+| residual phase after offset cancellation, \|mean\| + 3 sigma of 30 samples | <= 0.8 deg | 0.447 deg | | | | offset | A |
+| receive-mode power | <= 11 mW | 8.90 mW | | | | power | A |
+| power-down current | <= 2 uA | 0.011 uA | | | | sleep | A |
+| auxmix CMFB phase margin (DC loop gain) | >= 45 deg | 68.2 deg (31.7 dB) | 66.6 deg (33.1 dB) | 72.3 deg (31.0 dB) | 65.4 deg (31.9 dB) | stab_aux | A |
+| detmix CMFB phase margin (DC loop gain) | >= 45 deg | 70.1 deg (65) | 70.4 deg (23) | 71.0 deg (30) | 69.6 deg (66) | stab_det | A |
+| detmix offset-loop phase margin (DC loop gain) | >= 45 deg | 62.4 deg (892) | 55.8 deg (1067) | 60.1 deg (474) | 62.5 deg (1512) | stab_det | A |
+| detmix reset-buffer phase margin (DC loop gain) | >= 45 deg | 115.7 deg (27) | 89.7 deg (28) | 110.9 deg (23) | 109.3 deg (31) | stab_det | A |
+| control ripple peak before TRK opens, at 53 deg/V | <= 0.10 deg (own) | 0.014 deg | 0.017 deg | 0.007 deg | 0.036 deg | selfcal | A |
+| model: wake-up, EN to held control within 0.1 deg of final | <= 3 us | 2.75 us | 2.75 us | 2.75 us | 2.75 us | model | C |
+| model: calibration loop phase margin (DC loop gain) | >= 45 deg | 73.0 deg (1125) | 55.7 deg (3005) | 72.1 deg (651) | 74.9 deg (1540) | model | C |
+| model: loop time constant, settling from TRK closing | | 214 ns, 0.80 us | 105 ns, 0.39 us | 243 ns, 0.91 us | 207 ns, 0.78 us | model | C |
+| model: calibrated rejection | >= 42 dB at tt (stretch) | 53.4 dB | 53.3 dB | 51.7 dB | 54.3 dB | model | C |
+| model agreement with irr at tt, \|model - irr\| | <= 2 dB (goal) | 0.7 dB | | | | model, irr | C, B |
+| model: rejection with 3 sigma offset and noise | | 44.1 dB | 44.6 dB | 43.5 dB | 44.4 dB | model | C |
+| model: k_if, image residual per degree | >= 1.85 mV/deg at tt (own) | 1.95 mV/deg | 2.81 mV/deg | 1.95 mV/deg | 2.00 mV/deg | model | C |
+| model: rejection after a 1 ms hold at 105 C | >= 40 dB | 43.0 dB | 42.7 dB (ss, 1.62 V, 105 C) | 42.7 dB | 42.7 dB | model | C |
+| model: hold leakage at 105 C, differential \|mean\| + 3 sigma of 10 seeds, and largest plate | | 7.2 pA, 45.8 pA | 7.4 pA, 47.0 pA | 7.4 pA, 47.0 pA | 3.8 pA, 24.8 pA | model | C |
+| sequencer bench failures | 0 | 0 | | | | seq | D |
+| outputs unknown after reset | 0 | 0 | | | | seq | D |
+| worst slack, slow / fast Liberty, 5 % derate | >= 0 ns | 0.949 ns / 0.163 ns | | | | flow | D |
+| routing, antenna and electrical violations | 0 | 0 | | | | flow | D |
 
-The model rows (wake-up time, hold rejection, loop margin and the model's agreement with the
-transistors) and the sequencer's bench, reset test and flow are not built yet and stand in
-`signoff/pending`.
+Every row of the specification that these runs print is met at every locked corner, and the
+stretch row (48 dB at typical) is met by irr at 52.7 dB and by the model at 53.4 dB. The model's
+hold rows at ss_cold come from its ss_hot run, which is the same condition (ss, 1.62 V, 105 C, res
+and cap high), because the duplicate run was stopped to save time. The sequence holds OC for 20
+clock cycles instead of the plan's 12 (88 cycles), because the drawn offset loop rings near 1.4 MHz
+and needs about 0.56 us to settle, so READY rises 2.75 us after EN at the latest and the loop has
+0.84 to 1.36 us of CAL to spare at the locked corners. The run at ff, 1.98 V, 105 C, which the hold
+row adds, shows the loop's weak spot: the conversion gain there falls near 10 dB (k_if 1.10 mV per
+degree), tau grows to 557 ns, and the model's wake-up becomes 3.14 us, past the 3 us of the
+specification. The wake-up row is judged at the four locked corners only, but the corner is inside
+the operating range, and it stands in `signoff/pending` under `corners`.
+
+### Model against the transistors
+
+irr holds the plates at the model-calibrated control: the detector's null, less the loop's static
+error, moved by the peak chopping ripple and 6.8 MHz beat toward the larger error, because TRK opens
+at a random phase of both. The closed-loop wake-up finds its own control, and the three agree:
+
+| corner | closed-loop held control | model-calibrated control | closed-loop rejection | irr at the model's control | model rejection |
+|---|---|---|---|---|---|
+| tt | 125 mV | 127.0 mV | 52.6 dB | 52.7 dB | 53.4 dB |
+| ss_cold | 83 mV | 90.2 mV | 51.1 dB | 52.0 dB | 53.3 dB |
+| ss_hot | 104 mV | 107.2 mV | 51.8 dB | 51.7 dB | 51.7 dB |
+| ff_cold | 160 mV | 162.0 mV | 53.3 dB | 54.1 dB | 54.3 dB |
+
+The closed-loop figures are run A's selfcal, irr's are run B's and the model's run C's. The model
+places the control within 2 to 7 mV of where the closed loop holds it, and its rejection lies within
+0.7 dB of irr at typical (the goal is 2 dB) and within 2.2 dB of the closed loop at every corner.
+At ss_cold the closed loop holds 7 mV below the model and about 1 dB lower in rejection, and the
+cause has not been looked into.
+
+### The model
+
+`python3 -m model` is the sign-off bench `model`. At the corner that signoff asks for it simulates
+these blocks through the corner's models and the signed-off netlists:
+
+- detmix alone, its LO port driven at the auxmix output's levels and impedance and its input at the
+  ifmix load's. Two 2 mV tones a quarter period apart give the plates' slope per volt of in-phase
+  input (K) and the detector's own skew (psi). The same run gives the peak chopping ripple per volt
+  and the 6.8 MHz beat per volt of a 215.2 MHz input.
+- detmix in a small-signal run with TRK closed, its LO static and the offset servo held where OC
+  left it. This gives the transfer from the input pair's gates to the plates, the group delay of
+  the IF port and the input low-pass at 14.8 MHz (T_d), and the plates' noise from `.noise`.
+- the whole macro in calibration mode with the image tone and the plates held open at 0 and 0.2 V,
+  and again at 0 V with the LO2 error raised by 1 deg. The residual at the IF and the auxiliary
+  reference at the detmix LO port are fitted with the run's own products.
+- the wanted tone in receive mode at the held control, which gives the gain and k_if.
+- at 105 C, the extracted hold deck on ten fixed mismatch seeds, and the LO2 quadrature at the held
+  and at the drooped plates.
+
+The 1 deg step shows the direction in which a pure phase error moves the residual. Along it the
+residual splits into a phase part t and a gain part d, both linear in the control, so that
+theta = 2t/A and delta = 2d/A for a wanted amplitude A, and IRR = 4/(theta² + delta²). The detector
+puts out K(t cos phi - d sin phi), where phi is the angle between that direction and the auxiliary
+reference after psi, and its zero is the loop's null. The loop gain is
+L(jw) = w_int S(jw) exp(-jw T_d), with w_int = -K d(t cos phi - d sin phi)/dVC and S the measured
+tracking transfer scaled to 1/(jw) where it integrates. A0 and the output pole p0 come from its low
+end, tau = 1/(p0 (1 + A0)), and the margin from its unity crossing. The held control is the null
+times A0/(1 + A0), moved by the peak ripple and beat toward the larger error, which is what irr
+holds. The corner-plus-mismatch rejection adds the offset bench's |mean| + 3 sigma (0.447 deg, a
+design input) and 3 sigma of the noise. The wake-up is READY (2.75 us, from the phase lengths in
+`rtl/wake_seq.sv`) when the loop settles within 0.1 deg of the null inside CAL, and later when it
+does not. The hold figure lets both plates leak for 1 ms, with the differential |mean| + 3 sigma and
+the largest single-plate leakage, and takes the phase and the I/Q amplitude change at the drooped
+plates into the rejection. The noise figure is an estimate from `.noise` with the LO static, which
+puts the input pair's flicker noise at baseband, so it reads high.
 
 ### Mismatch
 
@@ -133,20 +206,25 @@ switches' on-resistance over the control range at ss_cold in `runs/track_ss_cold
 ## Getting started
 
 The project needs the tools of this machine: ngspice 45 with d_cosim and Icarus Verilog (ivlng),
-Icarus Verilog 13, Magic, Netgen and KLayout for the drawn detmix, Python 3 with NumPy and pytest,
-GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` means signed off;
-`SIGNOFF OPEN` means that every failure is on the pending list.
+Icarus Verilog 13, Magic, Netgen and KLayout for the drawn detmix, OpenROAD-flow-scripts with Yosys
+and OpenROAD for the sequencer's flow, Python 3 with NumPy, pytest and matplotlib, GNU make, patch,
+the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that the project needs. Only
+the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF OPEN` means that every
+failure is on the pending list.
 
 ```
 make wakeup     # one closed-loop wake-up on transistors at typical, recorded in runs/wakeup.csv
-make test       # the measurement and model tests
+make test       # the measurement, model and logic tests
 ```
 
-`make signoff` runs the whole sign-off of the macro, `signoff run signoff/detmix.toml` that of the
-drawn detmix (after `make layout`), and `make bench BENCH=delay CORNER=ss_cold` runs one
-sign-off bench at one corner. Block benches used while designing are in `benches/blocks/` and run
-through `signoff sim` at any locked corner with `make block BENCH=track_ron CORNER=ss_cold`.
-`make crossed`, `make wakeup-mismatch` and `make track-ron` record the longer runs in `runs/`.
+`make signoff` runs the whole sign-off of the macro (over an hour on eight cores),
+`signoff run signoff/detmix.toml` that of the drawn detmix (after `make layout`), and
+`make bench BENCH=model CORNER=ss_cold` runs one sign-off bench at one corner. `make flow` puts the
+sequencer through the stock flow into `build/flow`. Block benches used while designing are in
+`benches/blocks/` and run through `signoff sim` at any locked corner with
+`make block BENCH=track_ron CORNER=ss_cold`. `make crossed`, `make wakeup-mismatch`,
+`make track-ron` and `make curves` record the longer runs in `runs/`, and
+`python3 doc/plots.py build/signoff/daeweavercal` redraws the datasheet's curves from a sign-off run.
 
 ## Layout of the repository
 
@@ -154,10 +232,12 @@ through `signoff sim` at any locked corner with `make block BENCH=track_ron CORN
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, and the top cell `daeweavercal` |
 | rtl/ | the wake-up sequencer in SystemVerilog |
-| benches/ | sign-off decks and command benches, shared stimulus, block benches |
+| tb/ | the sequencer's self-checking testbench, its reference model and the reset test |
+| flow/ | the sequencer's stock OpenROAD flow configuration, constraints and script |
+| benches/ | sign-off decks and command benches, shared stimulus, block benches, curve sweeps |
 | measure/ | tone fit and other measurement code |
-| model/ | the first part of the model (the calibrated control for the irr bench) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| model/ | the model of the calibration loop, wake-up and hold, and the irr bench |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | layout/ | the Magic script that draws detmix, and the script that plots it |
-| doc/ | the design review table, the design failures met and the layout plot |
-| runs/ | recorded figures of the main job, the mismatch wake-ups, the crossed corners and the track switch sweep |
+| doc/ | the datasheet and its curves, the design review table and the design failures met |
+| runs/ | recorded figures of the main job, the mismatch wake-ups, the crossed corners and the sweeps |

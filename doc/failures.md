@@ -289,5 +289,15 @@ about 1 % between fit windows from 0.06 us to 0.4 us, which moves the held contr
 The model's control noise comes from `.noise` on detmix with its LO port held static, since ngspice
 has no periodic noise analysis. In that state the input pair's flicker noise reaches the plates at
 baseband, where in the chopped detector it sits at 14.8 MHz and above, so the estimate is
-pessimistic. Its 3 sigma (about 0.2 deg at tt) is counted in the corner-plus-mismatch rejection and
-in the hold figure as it is.
+pessimistic. Its 3 sigma (0.21 deg at tt, `signoff sim signoff/daeweavercal.toml model` on commit
+6af4cbf) is counted in the corner-plus-mismatch rejection and in the hold figure as it is.
+
+## Wake-up past 3 us at ff, 1.98 V, 105 C (open)
+The model's run at ff, 1.98 V, 105 C, which the hold row adds to the fast corner, gives a wake-up
+of 3.14 us (`signoff sim signoff/daeweavercal.toml model --corner ff_cold` on commit 6af4cbf). The
+conversion gain there is near 10 dB (k_if 1.10 mV per degree against 2.00 at ff, -40 C), so the
+loop's time constant grows to 557 ns and it needs 2.14 us to settle within 0.1 deg, longer than the
+1.75 us CAL phase. The plan's rule of at least 11 dB at the least-gain corner was checked at the
+locked corners only, and the wake-up row is judged there. Not mended yet: the rfmix gain at high
+supply and temperature, or a longer CAL phase inside the 0.25 us left of the 3 us, are the next
+things to try.
