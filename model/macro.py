@@ -115,20 +115,30 @@ def _amplitude(time, value, basis):
     return tones[basis[0]][0]
 
 
-def tone_run(setup, name, frequency, control_diff, first_if=False, max_step=TONE_STEP, stop=TONE_STOP):
-    """One 0.5 us receive-mode run with the hold set by .ic; returns its folder."""
+def _tone_body(frequency, control_diff, lo2_error_deg, calibrating):
+    """The macro with its LOs, one RF tone and the IF load, the plates set by .ic.
+
+    In receive mode only ENRX is high. In calibration mode ENRX and ENCAL are high and OC, TRK and
+    RSTH stay low, so the plates hold the control that the .ic gives them.
+    """
     high, low = plates(control_diff)
-    body = f"""
+    enable, enables = ("on", "on on off off off") if calibrating else ("enrx", "enrx off off off off")
+    return f"""
 vdd vdd 0 {{vdd}}
 iref vdd iref 10u
-venrx enrx 0 {{vdd}}
+v{enable} {enable} 0 {{vdd}}
 voff off 0 0
-xlo lo1ip lo1in lo1qp lo1qn lo2ip lo2in lo2qp lo2qn lo_quad lo2_error_deg={LO2_ERROR_DEG}
+xlo lo1ip lo1in lo1qp lo1qn lo2ip lo2in lo2qp lo2qn lo_quad lo2_error_deg={lo2_error_deg}
 xrf rfp rfn rf_pair amp={SOURCE_AMPLITUDE} fa={frequency} ta_on=0 ta_off=1
-xdut {MACRO_PINS} ifp ifn iref enrx off off off off vdd 0 daeweavercal iq_gain_err={IQ_GAIN_ERROR}
+xdut {MACRO_PINS} ifp ifn iref {enables} vdd 0 daeweavercal iq_gain_err={IQ_GAIN_ERROR}
 xload ifp ifn if_load
 .ic v(xdut.vcp)={high} v(xdut.vcn)={low}
 """
+
+
+def tone_run(setup, name, frequency, control_diff, first_if=False, max_step=TONE_STEP, stop=TONE_STOP):
+    """One 0.5 us receive-mode run with the hold set by .ic; returns its folder."""
+    body = _tone_body(frequency, control_diff, LO2_ERROR_DEG, calibrating=False)
     first_if_nodes = "v(xdut.if1ip) v(xdut.if1in) v(xdut.if1qp) v(xdut.if1qn)" if first_if else ""
     control = f"""
 save v(ifp) v(ifn) {first_if_nodes}
@@ -185,18 +195,7 @@ def calibration(setup, name, control_diff, lo2_error_deg=LO2_ERROR_DEG):
     Returns the image residual and the sum product at the IF (the detmix input) and the
     auxiliary reference at the detmix LO port, as phasors on one time base.
     """
-    high, low = plates(control_diff)
-    body = f"""
-vdd vdd 0 {{vdd}}
-iref vdd iref 10u
-von on 0 {{vdd}}
-voff off 0 0
-xlo lo1ip lo1in lo1qp lo1qn lo2ip lo2in lo2qp lo2qn lo_quad lo2_error_deg={lo2_error_deg}
-xrf rfp rfn rf_pair amp={SOURCE_AMPLITUDE} fa=1100.2e6 ta_on=0 ta_off=1
-xdut {MACRO_PINS} ifp ifn iref on on off off off vdd 0 daeweavercal iq_gain_err={IQ_GAIN_ERROR}
-xload ifp ifn if_load
-.ic v(xdut.vcp)={high} v(xdut.vcn)={low}
-"""
+    body = _tone_body(1100.2e6, control_diff, lo2_error_deg, calibrating=True)
     control = f"""
 save v(ifp) v(ifn) v(xdut.auxp) v(xdut.auxn)
 tran 10p {CAL_STOP:g} 0 {CAL_STEP:g}
