@@ -46,35 +46,35 @@ its own yet. The line that `.ci/run` prints for it is the verdict. Only `SIGNOFF
 off. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot
 (ss, 1.62 V, 105 C, res and cap high) and ff_cold (ff, 1.98 V, -40 C, res and cap low).
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | bench | run |
-|---|---|---|---|---|---|---|---|
-| held rejection after a full wake-up | >= 42 dB | 52.6 dB | 51.1 dB | 51.8 dB | 53.3 dB | selfcal | A |
-| calibrated rejection at the model-calibrated control | >= 42 dB | 52.7 dB | 52.0 dB | 51.7 dB | 54.1 dB | irr | B |
-| rejection before calibration (calibration run, plates at the common mode) | | 29.1 dB | 29.0 dB | 29.0 dB | 28.9 dB | irr | B |
-| conversion gain | >= 6 dB | 15.0 dB | 18.2 dB | 14.9 dB | 15.2 dB | irr | B |
-| I/Q first-IF amplitude ratio, iq_gain_err = 0.005 | 1.005 +- 0.0005 (own) | 1.0048 | 1.0049 | 1.0048 | 1.0047 | irr | B |
-| I/Q correction range at 115 MHz | >= 6 deg | 11.2 deg | 10.4 deg | 9.0 deg | 8.7 deg | delay | A |
-| residual phase after offset cancellation, \|mean\| + 3 sigma of 30 samples | <= 0.8 deg | 0.447 deg | | | | offset | A |
-| receive-mode power | <= 11 mW | 8.90 mW | | | | power | A |
-| power-down current | <= 2 uA | 0.011 uA | | | | sleep | A |
-| auxmix CMFB phase margin (DC loop gain) | >= 45 deg | 68.2 deg (31.7 dB) | 66.6 deg (33.1 dB) | 72.3 deg (31.0 dB) | 65.4 deg (31.9 dB) | stab_aux | A |
-| detmix CMFB phase margin (DC loop gain) | >= 45 deg | 70.1 deg (65) | 70.4 deg (23) | 71.0 deg (30) | 69.6 deg (66) | stab_det | A |
-| detmix offset-loop phase margin (DC loop gain) | >= 45 deg | 62.4 deg (892) | 55.8 deg (1067) | 60.1 deg (474) | 62.5 deg (1512) | stab_det | A |
-| detmix reset-buffer phase margin (DC loop gain) | >= 45 deg | 115.7 deg (27) | 89.7 deg (28) | 110.9 deg (23) | 109.3 deg (31) | stab_det | A |
-| control ripple peak before TRK opens, at 53 deg/V | <= 0.10 deg (own) | 0.014 deg | 0.017 deg | 0.007 deg | 0.036 deg | selfcal | A |
-| model: wake-up, EN to held control within 0.1 deg of final | <= 3 us | 2.75 us | 2.75 us | 2.75 us | 2.75 us | model | C |
-| model: calibration loop phase margin (DC loop gain) | >= 45 deg | 73.0 deg (1125) | 55.7 deg (3005) | 72.1 deg (651) | 74.9 deg (1540) | model | C |
-| model: loop time constant, settling from TRK closing | | 214 ns, 0.80 us | 105 ns, 0.39 us | 243 ns, 0.91 us | 207 ns, 0.78 us | model | C |
-| model: calibrated rejection | >= 42 dB at tt (stretch) | 53.4 dB | 53.3 dB | 51.7 dB | 54.3 dB | model | C |
-| model agreement with irr at tt, \|model - irr\| | <= 2 dB (goal) | 0.7 dB | | | | model, irr | C, B |
-| model: rejection with 3 sigma offset and noise | | 44.1 dB | 44.6 dB | 43.5 dB | 44.4 dB | model | C |
-| model: k_if, image residual per degree | >= 1.85 mV/deg at tt (own) | 1.95 mV/deg | 2.81 mV/deg | 1.95 mV/deg | 2.00 mV/deg | model | C |
-| model: rejection after a 1 ms hold at 105 C | >= 40 dB | 43.0 dB | 42.7 dB (ss, 1.62 V, 105 C) | 42.7 dB | 42.7 dB | model | C |
-| model: hold leakage at 105 C, differential \|mean\| + 3 sigma of 10 seeds, and largest plate | | 7.2 pA, 45.8 pA | 7.4 pA, 47.0 pA | 7.4 pA, 47.0 pA | 3.8 pA, 24.8 pA | model | C |
-| sequencer bench failures | 0 | 0 | | | | seq | D |
-| outputs unknown after reset | 0 | 0 | | | | seq | D |
-| worst slack, slow / fast Liberty, 5 % derate | >= 0 ns | 0.949 ns / 0.163 ns | | | | flow | D |
-| routing, antenna and electrical violations | 0 | 0 | | | | flow | D |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | bench | source | run |
+|---|---|---|---|---|---|---|---|---|
+| held rejection after a full wake-up | >= 42 dB | 52.6 dB | 51.1 dB | 51.8 dB | 53.3 dB | selfcal | extracted detmix | A |
+| calibrated rejection at the model-calibrated control | >= 42 dB | 52.7 dB | 52.0 dB | 51.7 dB | 54.1 dB | irr | extracted detmix | B |
+| rejection before calibration (calibration run, plates at the common mode) | | 29.1 dB | 29.0 dB | 29.0 dB | 28.9 dB | irr | extracted detmix | B |
+| conversion gain | >= 6 dB | 15.0 dB | 18.2 dB | 14.9 dB | 15.2 dB | irr | extracted detmix | B |
+| I/Q first-IF amplitude ratio, iq_gain_err = 0.005 | 1.005 +- 0.0005 (own) | 1.0048 | 1.0049 | 1.0048 | 1.0047 | irr | extracted detmix | B |
+| I/Q correction range at 115 MHz | >= 6 deg | 11.2 deg | 10.4 deg | 9.0 deg | 8.7 deg | delay | extracted detmix | A |
+| residual phase after offset cancellation, \|mean\| + 3 sigma of 30 samples | <= 0.8 deg | 0.447 deg | | | | offset | extracted detmix | A |
+| receive-mode power | <= 11 mW | 8.90 mW | | | | power | extracted detmix | A |
+| power-down current | <= 2 uA | 0.011 uA | | | | sleep | extracted detmix | A |
+| auxmix CMFB phase margin (DC loop gain) | >= 45 deg | 68.2 deg (31.7 dB) | 66.6 deg (33.1 dB) | 72.3 deg (31.0 dB) | 65.4 deg (31.9 dB) | stab_aux | schematic | A |
+| detmix CMFB phase margin (DC loop gain) | >= 45 deg | 70.1 deg (65) | 70.4 deg (23) | 71.0 deg (30) | 69.6 deg (66) | stab_det | extracted detmix | A |
+| detmix offset-loop phase margin (DC loop gain) | >= 45 deg | 62.4 deg (892) | 55.8 deg (1067) | 60.1 deg (474) | 62.5 deg (1512) | stab_det | extracted detmix | A |
+| detmix reset-buffer phase margin (DC loop gain) | >= 45 deg | 115.7 deg (27) | 89.7 deg (28) | 110.9 deg (23) | 109.3 deg (31) | stab_det | extracted detmix | A |
+| control ripple peak before TRK opens, at 53 deg/V | <= 0.10 deg (own) | 0.014 deg | 0.017 deg | 0.007 deg | 0.036 deg | selfcal | extracted detmix | A |
+| model: wake-up, EN to held control within 0.1 deg of final | <= 3 us | 2.75 us | 2.75 us | 2.75 us | 2.75 us | model | model | C |
+| model: calibration loop phase margin (DC loop gain) | >= 45 deg | 73.0 deg (1125) | 55.7 deg (3005) | 72.1 deg (651) | 74.9 deg (1540) | model | model | C |
+| model: loop time constant, settling from TRK closing | | 214 ns, 0.80 us | 105 ns, 0.39 us | 243 ns, 0.91 us | 207 ns, 0.78 us | model | model | C |
+| model: calibrated rejection | >= 42 dB at tt (stretch) | 53.4 dB | 53.3 dB | 51.7 dB | 54.3 dB | model | model | C |
+| model agreement with irr at tt, \|model - irr\| | <= 2 dB (goal) | 0.7 dB | | | | model, irr | extracted detmix | C, B |
+| model: rejection with 3 sigma offset and noise | | 44.1 dB | 44.6 dB | 43.5 dB | 44.4 dB | model | model | C |
+| model: k_if, image residual per degree | >= 1.85 mV/deg at tt (own) | 1.95 mV/deg | 2.81 mV/deg | 1.95 mV/deg | 2.00 mV/deg | model | model | C |
+| model: rejection after a 1 ms hold at 105 C | >= 40 dB | 43.0 dB | 42.7 dB (ss, 1.62 V, 105 C) | 42.7 dB | 42.7 dB | model | model | C |
+| model: hold leakage at 105 C, differential \|mean\| + 3 sigma of 10 seeds, and largest plate | | 7.2 pA, 45.8 pA | 7.4 pA, 47.0 pA | 7.4 pA, 47.0 pA | 3.8 pA, 24.8 pA | model | model | C |
+| sequencer bench failures | 0 | 0 | | | | seq | logic | D |
+| outputs unknown after reset | 0 | 0 | | | | seq | logic | D |
+| worst slack, slow / fast Liberty, 5 % derate | >= 0 ns | 0.949 ns / 0.163 ns | | | | flow | logic | D |
+| routing, antenna and electrical violations | 0 | 0 | | | | flow | logic | D |
 
 Every row of the specification that these runs print is met at every locked corner, and the
 stretch row (48 dB at typical) is met by irr at 52.7 dB and by the model at 53.4 dB. The model's
