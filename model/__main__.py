@@ -2,7 +2,6 @@
 
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -31,11 +30,7 @@ def main():
         control = cal["control"]
         hot = setup["temp"] >= HOT_TEMP
 
-        # the hold deck does not depend on the control, so it runs beside the wanted tone
-        with ThreadPoolExecutor(2) as pool:
-            leaking = pool.submit(hold.leakage, setup) if hot else None
-            receiving = pool.submit(macro.wanted, setup, control, short=True)
-        path = receiving.result()
+        path = macro.wanted(setup, control, short=True)
         wanted = path["wanted"]
 
         def errors(c):
@@ -72,7 +67,7 @@ def main():
 
         # hold
         if hot:
-            leak = leaking.result()
+            leak = hold.leakage(setup)
             differential = hold.differential_bound(leak["samples"])
             side = hold.side_bound(leak["samples"])
             capacitance = min(leak["cap_p"], leak["cap_n"])

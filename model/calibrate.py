@@ -1,7 +1,5 @@
 """Model-calibrated control: where the calibration loop holds the plates at a corner."""
 
-from concurrent.futures import ThreadPoolExecutor
-
 import numpy as np
 
 from model import detector, loop, macro
@@ -9,19 +7,12 @@ from model import detector, loop, macro
 
 def calibrated(setup):
     """Held control and the loop's terms, from the detector and calibration-mode runs."""
-    # The five block runs are independent, each one ngspice run on one thread, so they run side by
-    # side and the model takes as long as its longest run.
     probe = macro.CONTROL_PROBE
-    with ThreadPoolExecutor(5) as pool:
-        runs = [
-            pool.submit(detector.transient, setup),
-            pool.submit(detector.small_signal, setup),
-            pool.submit(macro.calibration, setup, "cal_low", 0.0),
-            pool.submit(macro.calibration, setup, "cal_high", probe),
-            pool.submit(macro.calibration, setup, "cal_shift", 0.0,
-                        macro.LO2_ERROR_DEG + macro.PHASE_STEP_DEG),
-        ]
-    det, small, low, high, shifted = [run.result() for run in runs]
+    det = detector.transient(setup)
+    small = detector.small_signal(setup)
+    low = macro.calibration(setup, "cal_low", 0.0)
+    high = macro.calibration(setup, "cal_high", probe)
+    shifted = macro.calibration(setup, "cal_shift", 0.0, macro.LO2_ERROR_DEG + macro.PHASE_STEP_DEG)
 
     axis = loop.phase_axis(low["residual"], shifted["residual"])
     t_low, d_low = loop.components(low["residual"], axis)

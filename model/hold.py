@@ -3,7 +3,6 @@
 import math
 import re
 import statistics
-from concurrent.futures import ThreadPoolExecutor
 
 from model import spice
 
@@ -107,18 +106,13 @@ def leakage(setup, samples=MISMATCH_SAMPLES):
         path = setup["folder"] / f"header_seed{seed}.spice"
         path.write_text(mismatch_header(text, seed))
         paths.append(path)
-    with ThreadPoolExecutor(4) as pool:
-        nominal = pool.submit(_slopes, setup, "hold_nominal", header, 0.0)
-        test = pool.submit(_slopes, setup, "hold_test", header, TEST_CURRENT)
-        seeded = [pool.submit(_slopes, setup, f"hold_seed{seed}", path, 0.0)
-                  for seed, path in enumerate(paths, start=1)]
-    slope_p, slope_n, vp, vn = nominal.result()
-    test_p, test_n, _, _ = test.result()
+    slope_p, slope_n, vp, vn = _slopes(setup, "hold_nominal", header, 0.0)
+    test_p, test_n, _, _ = _slopes(setup, "hold_test", header, TEST_CURRENT)
     cap_p = plate_capacitance(slope_p, test_p)
     cap_n = plate_capacitance(slope_n, test_n)
     currents = []
-    for run in seeded:
-        sample_p, sample_n, _, _ = run.result()
+    for seed, path in enumerate(paths, start=1):
+        sample_p, sample_n, _, _ = _slopes(setup, f"hold_seed{seed}", path, 0.0)
         currents.append((cap_p * sample_p, cap_n * sample_n))
     return {
         "cap_p": cap_p,
