@@ -29,57 +29,55 @@ opens the track switches, powers the calibration paths down and raises READY.
 
 The figures below are ngspice runs on transistors, with the detection mixer drawn and extracted
 (capacitance only) and the other blocks as schematics with estimated wire loads, or the model's
-figures, which it computes from block runs through the same netlists at the same corner. They come
-from four runs, each named in the table's last column:
+figures, which it computes from block runs through the same netlists at the same corner. Every
+figure comes from one run, **E**: the whole `.ci/run` on a clean clone of commit 67e9163, which took
+59 minutes on eight cores. Its two sign-off runs ended with these verdict lines:
 
-- **A**: the whole `.ci/run` on a clean clone of commit 57e51ef, whose `signoff run` of
-  `signoff/daeweavercal.toml` ended `SIGNOFF OPEN` with every failure pending and whose run of
-  `signoff/detmix.toml` ended `SIGNOFF PASS`. The cells and these benches are unchanged since.
-- **B**: `.ci/run` on a clean clone of commit d0a220a, stopped after its irr bench had finished at
-  all four corners, because the whole run would not have ended within the session.
-- **C**: `signoff sim signoff/daeweavercal.toml model --corner tt,ss_cold,ss_hot,ff_cold -j 8` on
-  commit 6af4cbf, which also runs each corner at 105 C for the hold row.
-- **D**: `signoff sim signoff/daeweavercal.toml seq flow --corner tt` on commit 6af4cbf.
+```
+SIGNOFF OPEN daeweavercal (not signed off): 3 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt
+SIGNOFF PASS detmix: 6 passed; not applicable: lef, rebuilt, goals
+```
 
-No whole `signoff run` of the final commit has finished, so this release has no verdict line of
-its own yet. The line that `.ci/run` prints for it is the verdict. Only `SIGNOFF PASS` is signed
-off. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot
-(ss, 1.62 V, 105 C, res and cap high) and ff_cold (ff, 1.98 V, -40 C, res and cap low).
+The macro is open only on the project's own 0.35 deg offset target (`signoff/pending`), and its
+locked rows and goal are all met, with the three planted faults of its configuration caught. Only
+`SIGNOFF PASS` is signed off. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+res and cap high), ss_hot (ss, 1.62 V, 105 C, res and cap high) and ff_cold (ff, 1.98 V, -40 C, res
+and cap low).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | bench | source | run |
 |---|---|---|---|---|---|---|---|---|
-| held rejection after a full wake-up | >= 42 dB | 52.6 dB | 51.1 dB | 51.8 dB | 53.3 dB | selfcal | extracted detmix | A |
-| calibrated rejection at the model-calibrated control | >= 42 dB | 52.7 dB | 52.0 dB | 51.7 dB | 54.1 dB | irr | extracted detmix | B |
-| rejection before calibration (calibration run, plates at the common mode) | | 29.1 dB | 29.0 dB | 29.0 dB | 28.9 dB | irr | extracted detmix | B |
-| conversion gain | >= 6 dB | 15.0 dB | 18.2 dB | 14.9 dB | 15.2 dB | irr | extracted detmix | B |
-| I/Q first-IF amplitude ratio, iq_gain_err = 0.005 | 1.005 +- 0.0005 (own) | 1.0048 | 1.0049 | 1.0048 | 1.0047 | irr | extracted detmix | B |
-| I/Q correction range at 115 MHz | >= 6 deg | 11.2 deg | 10.4 deg | 9.0 deg | 8.7 deg | delay | extracted detmix | A |
-| residual phase after offset cancellation, \|mean\| + 3 sigma of 30 samples | <= 0.8 deg | 0.447 deg | | | | offset | extracted detmix | A |
-| receive-mode power | <= 11 mW | 8.90 mW | | | | power | extracted detmix | A |
-| power-down current | <= 2 uA | 0.011 uA | | | | sleep | extracted detmix | A |
-| auxmix CMFB phase margin (DC loop gain) | >= 45 deg | 68.2 deg (31.7 dB) | 66.6 deg (33.1 dB) | 72.3 deg (31.0 dB) | 65.4 deg (31.9 dB) | stab_aux | schematic | A |
-| detmix CMFB phase margin (DC loop gain) | >= 45 deg | 70.1 deg (65) | 70.4 deg (23) | 71.0 deg (30) | 69.6 deg (66) | stab_det | extracted detmix | A |
-| detmix offset-loop phase margin (DC loop gain) | >= 45 deg | 62.4 deg (892) | 55.8 deg (1067) | 60.1 deg (474) | 62.5 deg (1512) | stab_det | extracted detmix | A |
-| detmix reset-buffer phase margin (DC loop gain) | >= 45 deg | 115.7 deg (27) | 89.7 deg (28) | 110.9 deg (23) | 109.3 deg (31) | stab_det | extracted detmix | A |
-| control ripple peak before TRK opens, at 53 deg/V | <= 0.10 deg (own) | 0.014 deg | 0.017 deg | 0.007 deg | 0.036 deg | selfcal | extracted detmix | A |
-| model: wake-up, EN to held control within 0.1 deg of final | <= 3 us | 2.75 us | 2.75 us | 2.75 us | 2.75 us | model | model | C |
-| model: calibration loop phase margin (DC loop gain) | >= 45 deg | 73.0 deg (1125) | 55.7 deg (3005) | 72.1 deg (651) | 74.9 deg (1540) | model | model | C |
-| model: loop time constant, settling from TRK closing | | 214 ns, 0.80 us | 105 ns, 0.39 us | 243 ns, 0.91 us | 207 ns, 0.78 us | model | model | C |
-| model: calibrated rejection | >= 42 dB at tt (stretch) | 53.4 dB | 53.3 dB | 51.7 dB | 54.3 dB | model | model | C |
-| model agreement with irr at tt, \|model - irr\| | <= 2 dB (goal) | 0.7 dB | | | | model, irr | extracted detmix | C, B |
-| model: rejection with 3 sigma offset and noise | | 44.1 dB | 44.6 dB | 43.5 dB | 44.4 dB | model | model | C |
-| model: k_if, image residual per degree | >= 1.85 mV/deg at tt (own) | 1.95 mV/deg | 2.81 mV/deg | 1.95 mV/deg | 2.00 mV/deg | model | model | C |
-| model: rejection after a 1 ms hold at 105 C | >= 40 dB | 43.0 dB | 42.7 dB (ss, 1.62 V, 105 C) | 42.7 dB | 42.7 dB | model | model | C |
-| model: hold leakage at 105 C, differential \|mean\| + 3 sigma of 10 seeds, and largest plate | | 7.2 pA, 45.8 pA | 7.4 pA, 47.0 pA | 7.4 pA, 47.0 pA | 3.8 pA, 24.8 pA | model | model | C |
-| sequencer bench failures | 0 | 0 | | | | seq | logic | D |
-| outputs unknown after reset | 0 | 0 | | | | seq | logic | D |
-| worst slack, slow / fast Liberty, 5 % derate | >= 0 ns | 0.949 ns / 0.163 ns | | | | flow | logic | D |
-| routing, antenna and electrical violations | 0 | 0 | | | | flow | logic | D |
+| held rejection after a full wake-up | >= 42 dB | 52.6 dB | 51.1 dB | 51.8 dB | 53.3 dB | selfcal | extracted detmix | E |
+| calibrated rejection at the model-calibrated control | >= 42 dB | 52.7 dB | 52.0 dB | 51.7 dB | 54.1 dB | irr | extracted detmix | E |
+| rejection before calibration (calibration run, plates at the common mode) | | 29.1 dB | 29.0 dB | 29.0 dB | 28.9 dB | irr | extracted detmix | E |
+| conversion gain | >= 6 dB | 15.0 dB | 18.2 dB | 14.9 dB | 15.2 dB | irr | extracted detmix | E |
+| I/Q first-IF amplitude ratio, iq_gain_err = 0.005 | 1.005 +- 0.0005 (own) | 1.0048 | 1.0049 | 1.0048 | 1.0047 | irr | extracted detmix | E |
+| I/Q correction range at 115 MHz | >= 6 deg | 11.2 deg | 10.4 deg | 9.0 deg | 8.7 deg | delay | extracted detmix | E |
+| residual phase after offset cancellation, \|mean\| + 3 sigma of 30 samples | <= 0.8 deg | 0.447 deg | | | | offset | extracted detmix | E |
+| receive-mode power | <= 11 mW | 8.90 mW | | | | power | extracted detmix | E |
+| power-down current | <= 2 uA | 0.011 uA | | | | sleep | extracted detmix | E |
+| auxmix CMFB phase margin (DC loop gain) | >= 45 deg | 68.2 deg (31.7 dB) | 66.6 deg (33.1 dB) | 72.3 deg (31.0 dB) | 65.4 deg (31.9 dB) | stab_aux | schematic | E |
+| detmix CMFB phase margin (DC loop gain) | >= 45 deg | 70.1 deg (65) | 70.4 deg (23) | 71.0 deg (30) | 69.6 deg (66) | stab_det | extracted detmix | E |
+| detmix offset-loop phase margin (DC loop gain) | >= 45 deg | 62.4 deg (892) | 55.8 deg (1067) | 60.1 deg (474) | 62.5 deg (1512) | stab_det | extracted detmix | E |
+| detmix reset-buffer phase margin (DC loop gain) | >= 45 deg | 115.7 deg (27) | 89.7 deg (28) | 110.9 deg (23) | 109.3 deg (31) | stab_det | extracted detmix | E |
+| control ripple peak before TRK opens, at 53 deg/V | <= 0.10 deg (own) | 0.014 deg | 0.017 deg | 0.007 deg | 0.036 deg | selfcal | extracted detmix | E |
+| model: wake-up, EN to held control within 0.1 deg of final | <= 3 us | 2.75 us | 2.75 us | 2.75 us | 2.75 us | model | model | E |
+| model: calibration loop phase margin (DC loop gain) | >= 45 deg | 73.0 deg (1125) | 55.7 deg (3005) | 72.1 deg (651) | 74.9 deg (1540) | model | model | E |
+| model: loop time constant, settling from TRK closing | | 214 ns, 0.80 us | 105 ns, 0.39 us | 243 ns, 0.91 us | 207 ns, 0.78 us | model | model | E |
+| model: calibrated rejection | >= 42 dB at tt (stretch) | 53.4 dB | 53.3 dB | 51.7 dB | 54.3 dB | model | model | E |
+| model agreement with irr at tt, \|model - irr\| | <= 2 dB (goal) | 0.7 dB | | | | model, irr | extracted detmix | E |
+| model: rejection with 3 sigma offset and noise | | 44.1 dB | 44.6 dB | 43.5 dB | 44.4 dB | model | model | E |
+| model: k_if, image residual per degree | >= 1.85 mV/deg at tt (own) | 1.95 mV/deg | 2.81 mV/deg | 1.95 mV/deg | 2.00 mV/deg | model | model | E |
+| model: rejection after a 1 ms hold at 105 C | >= 40 dB | 43.0 dB | 42.7 dB (ss, 1.62 V, 105 C) | 42.7 dB | 42.7 dB | model | model | E |
+| model: hold leakage at 105 C, differential \|mean\| + 3 sigma of 10 seeds, and largest plate | | 7.2 pA, 45.8 pA | 7.4 pA, 47.0 pA | 7.4 pA, 47.0 pA | 3.8 pA, 24.8 pA | model | model | E |
+| sequencer bench failures | 0 | 0 | | | | seq | logic | E |
+| outputs unknown after reset | 0 | 0 | | | | seq | logic | E |
+| worst slack, slow / fast Liberty, 5 % derate | >= 0 ns | 0.949 ns / 0.163 ns | | | | flow | logic | E |
+| routing, antenna and electrical violations | 0 | 0 | | | | flow | logic | E |
 
 Every row of the specification that these runs print is met at every locked corner, and the
 stretch row (48 dB at typical) is met by irr at 52.7 dB and by the model at 53.4 dB. The model's
-hold rows at ss_cold come from its ss_hot run, which is the same condition (ss, 1.62 V, 105 C, res
-and cap high), because the duplicate run was stopped to save time. The sequence holds OC for 20
+hold run at ss_cold is the same condition as ss_hot (ss, 1.62 V, 105 C, res and cap high), so it
+shares ss_hot's block runs and prints the same figures. The sequence holds OC for 20
 clock cycles instead of the plan's 12 (88 cycles), because the drawn offset loop rings near 1.4 MHz
 and needs about 0.56 us to settle, so READY rises 2.75 us after EN at the latest and the loop has
 0.84 to 1.36 us of CAL to spare at the locked corners. The run at ff, 1.98 V, 105 C, which the hold
@@ -101,7 +99,7 @@ at a random phase of both. The closed-loop wake-up finds its own control, and th
 | ss_hot | 104 mV | 107.2 mV | 51.8 dB | 51.7 dB | 51.7 dB |
 | ff_cold | 160 mV | 162.0 mV | 53.3 dB | 54.1 dB | 54.3 dB |
 
-The closed-loop figures are run A's selfcal, irr's are run B's and the model's run C's. The model
+Every figure of this table is run E's (selfcal, irr and model at each corner). The model
 places the control within 2 to 7 mV of where the closed loop holds it, and its rejection lies within
 0.7 dB of irr at typical (the goal is 2 dB) and within 2.2 dB of the closed loop at every corner.
 At ss_cold the closed loop holds 7 mV below the model and about 1 dB lower in rejection, and the
@@ -183,7 +181,7 @@ arrays inside rings of shorted dummies. A VSS shield runs between every two chan
 switch drives beside one side of the chopped nodes put 0.28 deg of offset into the first drawing,
 and VCP and VCN run side by side between two of them, because a hold net beside a node that floats
 in hold picked up 50 pA more than its twin. `signoff run signoff/detmix.toml` (kind analog), as
-`.ci/run` ran it on a clean clone of commit 57e51ef, gave SIGNOFF PASS:
+run E ran it, gave SIGNOFF PASS:
 
 | item | result |
 |---|---|
@@ -222,7 +220,7 @@ make wakeup     # one closed-loop wake-up on transistors at typical, recorded in
 make test       # the measurement, model and logic tests
 ```
 
-`make signoff` runs the whole sign-off of the macro (over an hour on eight cores),
+`make signoff` runs the whole sign-off of the macro (about 57 minutes on eight cores),
 `signoff run signoff/detmix.toml` that of the drawn detmix (after `make layout`), and
 `make bench BENCH=model CORNER=ss_cold` runs one sign-off bench at one corner. `make flow` puts the
 sequencer through the stock flow into `build/flow`. Block benches used while designing are in

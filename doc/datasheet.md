@@ -63,58 +63,57 @@ the bias draw current, and the control stays on CH until the next wake-up.
 
 ## Results
 
-Each figure names its run, as listed under Results in the README: **A** is `.ci/run` on a clean clone
-of commit 57e51ef (cells and these benches unchanged since), **B** the irr bench of `.ci/run` on a
-clean clone of d0a220a, **C** `signoff sim signoff/daeweavercal.toml model` at the four corners on
-6af4cbf, and **D** `signoff sim signoff/daeweavercal.toml seq flow` on 6af4cbf. Transistor runs take
-every block's schematic with estimated wire loads, except detmix, which is drawn and extracted
+Every figure below comes from run **E**, the whole `.ci/run` on a clean clone of commit 67e9163,
+whose sign-off of the macro ended `SIGNOFF OPEN` (open only on the project's own 0.35 deg offset
+target) and whose sign-off of the drawn detmix ended `SIGNOFF PASS`. Transistor runs take every
+block's schematic with estimated wire loads, except detmix, which is drawn and extracted
 (capacitance only). The model computes its figures from block runs at the same corner through the
-same netlists. No whole sign-off of the final commit had finished when this sheet was written.
+same netlists.
 
 | parameter | limit | tt | ss_cold | ss_hot | ff_cold | source | run |
 |---|---|---|---|---|---|---|---|
-| held rejection after a full wake-up | >= 42 dB | 52.6 dB | 51.1 dB | 51.8 dB | 53.3 dB | extracted detmix | A |
-| calibrated rejection, plates at the model-calibrated control | >= 42 dB (48 dB stretch at tt) | 52.7 dB | 52.0 dB | 51.7 dB | 54.1 dB | extracted detmix | B |
-| rejection before calibration | | 29.1 dB | 29.0 dB | 29.0 dB | 28.9 dB | extracted detmix | B |
-| conversion gain into the IF load | >= 6 dB | 15.0 dB | 18.2 dB | 14.9 dB | 15.2 dB | extracted detmix | B |
-| I/Q first-IF amplitude ratio (bench's 0.5 % error) | 1.005 +- 0.0005 | 1.0048 | 1.0049 | 1.0048 | 1.0047 | extracted detmix | B |
-| I/Q correction range at 115 MHz | >= 6 deg | 11.2 deg | 10.4 deg | 9.0 deg | 8.7 deg | extracted detmix | A |
-| residual phase after offset cancellation, \|mean\| + 3 sigma of 30 samples | <= 0.8 deg (0.35 deg own) | 0.447 deg | | | | extracted detmix | A |
-| receive-mode power | <= 11 mW | 8.90 mW | | | | extracted detmix | A |
-| power-down current | <= 2 uA | 0.011 uA | | | | extracted detmix | A |
-| auxmix CMFB phase margin | >= 45 deg | 68.2 deg | 66.6 deg | 72.3 deg | 65.4 deg | schematic | A |
-| detmix CMFB phase margin | >= 45 deg | 70.1 deg | 70.4 deg | 71.0 deg | 69.6 deg | extracted detmix | A |
-| detmix offset-loop phase margin | >= 45 deg | 62.4 deg | 55.8 deg | 60.1 deg | 62.5 deg | extracted detmix | A |
-| detmix reset-buffer phase margin | >= 45 deg | 115.7 deg | 89.7 deg | 110.9 deg | 109.3 deg | extracted detmix | A |
-| control ripple peak before TRK opens | <= 0.10 deg (own) | 0.014 deg | 0.017 deg | 0.007 deg | 0.036 deg | extracted detmix | A |
-| wake-up, EN to held control within 0.1 deg of final | <= 3 us | 2.75 us | 2.75 us | 2.75 us | 2.75 us | model | C |
-| calibration loop phase margin (DC loop gain) | >= 45 deg | 73.0 deg (1125) | 55.7 deg (3005) | 72.1 deg (651) | 74.9 deg (1540) | model | C |
-| loop time constant, settling from TRK closing | | 214 ns, 0.80 us | 105 ns, 0.39 us | 243 ns, 0.91 us | 207 ns, 0.78 us | model | C |
-| calibrated rejection | >= 42 dB at tt (stretch) | 53.4 dB | 53.3 dB | 51.7 dB | 54.3 dB | model | C |
-| model agreement with irr at tt, \|model - irr\| | <= 2 dB (goal) | 0.7 dB | | | | model and extracted detmix | C, B |
-| rejection with 3 sigma offset and noise | | 44.1 dB | 44.6 dB | 43.5 dB | 44.4 dB | model | C |
-| k_if, image residual per degree | >= 1.85 mV/deg at tt (own) | 1.95 mV/deg | 2.81 mV/deg | 1.95 mV/deg | 2.00 mV/deg | model | C |
-| rejection after a 1 ms hold at 105 C | >= 40 dB | 43.0 dB | 42.7 dB (ss, 1.62 V, 105 C) | 42.7 dB | 42.7 dB | model | C |
-| hold leakage at 105 C, differential \|mean\| + 3 sigma of 10 seeds, and largest plate | | 7.2 pA, 45.8 pA | 7.4 pA, 47.0 pA | 7.4 pA, 47.0 pA | 3.8 pA, 24.8 pA | model | C |
-| sequencer bench failures | 0 | 0 | | | | logic | D |
-| outputs unknown after reset | 0 | 0 | | | | logic | D |
-| worst slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.949 ns, 0.163 ns | | | | logic | D |
-| flow violations | 0 | 0 | | | | logic | D |
+| held rejection after a full wake-up | >= 42 dB | 52.6 dB | 51.1 dB | 51.8 dB | 53.3 dB | extracted detmix | E |
+| calibrated rejection, plates at the model-calibrated control | >= 42 dB (48 dB stretch at tt) | 52.7 dB | 52.0 dB | 51.7 dB | 54.1 dB | extracted detmix | E |
+| rejection before calibration | | 29.1 dB | 29.0 dB | 29.0 dB | 28.9 dB | extracted detmix | E |
+| conversion gain into the IF load | >= 6 dB | 15.0 dB | 18.2 dB | 14.9 dB | 15.2 dB | extracted detmix | E |
+| I/Q first-IF amplitude ratio (bench's 0.5 % error) | 1.005 +- 0.0005 | 1.0048 | 1.0049 | 1.0048 | 1.0047 | extracted detmix | E |
+| I/Q correction range at 115 MHz | >= 6 deg | 11.2 deg | 10.4 deg | 9.0 deg | 8.7 deg | extracted detmix | E |
+| residual phase after offset cancellation, \|mean\| + 3 sigma of 30 samples | <= 0.8 deg (0.35 deg own) | 0.447 deg | | | | extracted detmix | E |
+| receive-mode power | <= 11 mW | 8.90 mW | | | | extracted detmix | E |
+| power-down current | <= 2 uA | 0.011 uA | | | | extracted detmix | E |
+| auxmix CMFB phase margin | >= 45 deg | 68.2 deg | 66.6 deg | 72.3 deg | 65.4 deg | schematic | E |
+| detmix CMFB phase margin | >= 45 deg | 70.1 deg | 70.4 deg | 71.0 deg | 69.6 deg | extracted detmix | E |
+| detmix offset-loop phase margin | >= 45 deg | 62.4 deg | 55.8 deg | 60.1 deg | 62.5 deg | extracted detmix | E |
+| detmix reset-buffer phase margin | >= 45 deg | 115.7 deg | 89.7 deg | 110.9 deg | 109.3 deg | extracted detmix | E |
+| control ripple peak before TRK opens | <= 0.10 deg (own) | 0.014 deg | 0.017 deg | 0.007 deg | 0.036 deg | extracted detmix | E |
+| wake-up, EN to held control within 0.1 deg of final | <= 3 us | 2.75 us | 2.75 us | 2.75 us | 2.75 us | model | E |
+| calibration loop phase margin (DC loop gain) | >= 45 deg | 73.0 deg (1125) | 55.7 deg (3005) | 72.1 deg (651) | 74.9 deg (1540) | model | E |
+| loop time constant, settling from TRK closing | | 214 ns, 0.80 us | 105 ns, 0.39 us | 243 ns, 0.91 us | 207 ns, 0.78 us | model | E |
+| calibrated rejection | >= 42 dB at tt (stretch) | 53.4 dB | 53.3 dB | 51.7 dB | 54.3 dB | model | E |
+| model agreement with irr at tt, \|model - irr\| | <= 2 dB (goal) | 0.7 dB | | | | model and extracted detmix | E |
+| rejection with 3 sigma offset and noise | | 44.1 dB | 44.6 dB | 43.5 dB | 44.4 dB | model | E |
+| k_if, image residual per degree | >= 1.85 mV/deg at tt (own) | 1.95 mV/deg | 2.81 mV/deg | 1.95 mV/deg | 2.00 mV/deg | model | E |
+| rejection after a 1 ms hold at 105 C | >= 40 dB | 43.0 dB | 42.7 dB (ss, 1.62 V, 105 C) | 42.7 dB | 42.7 dB | model | E |
+| hold leakage at 105 C, differential \|mean\| + 3 sigma of 10 seeds, and largest plate | | 7.2 pA, 45.8 pA | 7.4 pA, 47.0 pA | 7.4 pA, 47.0 pA | 3.8 pA, 24.8 pA | model | E |
+| sequencer bench failures | 0 | 0 | | | | logic | E |
+| outputs unknown after reset | 0 | 0 | | | | logic | E |
+| worst slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.949 ns, 0.163 ns | | | | logic | E |
+| flow violations | 0 | 0 | | | | logic | E |
 
-The model's hold figures at ss_cold come from its ss_hot run, the same condition (ss, 1.62 V,
-105 C). The model's wake-up is READY's latest time, 2.75 us, at every locked corner, with 0.84 to
+The model's hold run at ss_cold is the same condition as ss_hot (ss, 1.62 V, 105 C) and prints
+the same figures. The model's wake-up is READY's latest time, 2.75 us, at every locked corner, with 0.84 to
 1.36 us of CAL to spare. At ff, 1.98 V, 105 C, which the hold row adds, the conversion gain falls
 near 10 dB, tau grows to 557 ns and the model's wake-up is 3.14 us. That corner is inside the
 operating range but outside the locked corners of the wake-up row, and it is an open item.
 
 The model places the held control within 2 to 7 mV of where the closed-loop wake-up holds it (125,
-83, 104 and 160 mV in run A against 127.0, 90.2, 107.2 and 162.0 mV), and its rejection lies within
+83, 104 and 160 mV against 127.0, 90.2, 107.2 and 162.0 mV), and its rejection lies within
 0.7 dB of irr at typical. Its noise figure (0.05 to 0.08 deg rms, 0.10 deg at ff, 1.98 V, 105 C) is
 an estimate from `.noise` with the detector's LO static, which reads high.
 
 ### Drawn detection mixer
 
-`signoff run signoff/detmix.toml` (run A) gave SIGNOFF PASS: no DRC violation under the KLayout deck
+`signoff run signoff/detmix.toml` (run E) gave SIGNOFF PASS: no DRC violation under the KLayout deck
 and Magic's full rules, an LVS match of 150 devices and 13 ports, 91,353 um2 (625.4 x 145.9 um) and
 5850 fF of extracted wiring. At ff, 1.98 V, 105 C over 30 mismatch samples the hold plates leak
 4.26 pA differentially (|mean| + 3 sigma, limit 27.2 pA) and at most 35.8 pA on one plate (limit
@@ -122,11 +121,30 @@ and Magic's full rules, an LVS match of 150 devices and 13 ports, 91,353 um2 (62
 
 ## Curves
 
-Every curve below is drawn by `doc/plots.py` and says so in its own corner. Three curves that the
-script also draws (the control during a wake-up at each corner, the IF spectrum before and after
-calibration, and the droop over a 1 ms hold at 105 C) need the run folders of a whole sign-off run,
-and none of this release had finished when the sheet was written, so they are not here yet
-(`signoff/pending`). The table above gives the hold figures.
+Every curve below is drawn by `doc/plots.py` and says so in its own corner.
+
+![control through a wake-up](wakeup_control.png)
+
+Differential control through one closed-loop wake-up at each locked corner (selfcal, run E). TRK
+closes at 0.98 us, after BIAS and OC, and opens at 2.73 us. The loop settles within about 0.6 us at
+every corner. At ss_cold, where the loop's margin is least (55.7 deg in the model), the control
+overshoots to about 95 mV before it settles at 83 mV.
+
+![IF spectrum before and after calibration](if_spectrum.png)
+
+IF tones at typical with the 1100.2 MHz image at the input, each fitted at its known frequency
+(run E). Before calibration (the model's calibration run with both plates at the common mode) the
+image leaves 7.92 mV at 14.8 MHz, 29.1 dB under the 224.7 mV wanted tone. Held at the
+model-calibrated control (irr's image run) it leaves 0.519 mV, 52.7 dB under. The tone near
+215 MHz is the sum product, far outside the IF band.
+
+![droop over a 1 ms hold](hold_droop.png)
+
+Plate droop over a 1 ms hold at 105 C and the worst phase error that it leaves, at each process
+corner (model, run E, leakage from the extracted hold deck on ten mismatch seeds). The differential
+droop stays under 1.9 mV (at most 0.08 deg) and the common mode falls 7 to 12 mV. The worst phase
+error starts at 0.71 to 0.77 deg, because it carries the 3 sigma detection offset and noise, and the
+rejection at the end of the hold is 42.7 to 43.0 dB against the 40 dB row.
 
 ![rejection against phase error](irr_vs_phase.png)
 
@@ -145,7 +163,7 @@ the reach that detmix can hold (`make curves`, `runs/delay_sweep.csv`, detmix ex
 
 Residual phase after offset cancellation on the extracted detmix over 30 mismatch samples at
 typical (`signoff sim signoff/daeweavercal.toml offset --corner tt --samples 30`), with
-|mean| + 3 sigma of 0.447 deg, the same as run A.
+|mean| + 3 sigma of 0.447 deg (run E).
 
 ![mismatch wake-ups](mismatch_wakeups.png)
 

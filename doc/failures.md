@@ -301,3 +301,15 @@ loop's time constant grows to 557 ns and it needs 2.14 us to settle within 0.1 d
 locked corners only, and the wake-up row is judged there. Not mended yet: the rfmix gain at high
 supply and temperature, or a longer CAL phase inside the 0.25 us left of the 3 us, are the next
 things to try.
+
+## Sign-off past CI's time with every core shared many times over
+The first whole sign-off of the third release ran past CI's two hours: the closed-loop wake-up at
+typical had not finished after 90 minutes. The model and irr ran their five block runs side by side
+inside each job, the hold ran four at once, and both configurations took all eight cores from
+signoff, so up to about fifty ngspice runs shared eight cores and the wake-ups, which are the
+longest single runs (31 minutes alone), were starved to the end. Each job now runs its block runs
+one after another, irr and the model take identical runs from one another through build/runs
+(the hold row's ss_cold and ss_hot runs are the same condition too), and the drawn detmix's
+sign-off takes two cores beside the macro's eight. The whole `.ci/run` then took 59 minutes on a
+clean clone of commit 67e9163, with every figure unchanged. The specification's 30 minutes is still
+missed, which `signoff/pending` records under `ci_time`.
