@@ -19,6 +19,7 @@ RUNS = ROOT / "build" / "runs"
 DONE = "done.marker"
 OUTPUT = "ngspice.out"
 ERRORS = "ngspice.err"
+DECK = "deck.sp"
 
 
 class SimulationError(RuntimeError):
@@ -93,7 +94,7 @@ def _simulate(text, name, store, timeout):
     if store.exists():
         shutil.rmtree(store)
     store.mkdir(parents=True)
-    deck_path = store / f"{name}.sp"
+    deck_path = store / DECK
     deck_path.write_text(text)
     try:
         result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=store, capture_output=True,
@@ -129,7 +130,7 @@ def run(text, name, folder, timeout=1800):
             note = f"* shared with an earlier run of the same deck, build/runs/{key}\n" if shared else ""
             (folder / f"{name}.log").write_text(note + stdout + stderr)
         for path in store.iterdir():
-            if path.is_file() and path.name not in (DONE, OUTPUT, ERRORS, f"{name}.sp"):
+            if path.is_file() and path.name not in (DONE, OUTPUT, ERRORS, DECK):
                 shutil.copyfile(path, folder / path.name)
     figures = {}
     for line in stdout.splitlines():

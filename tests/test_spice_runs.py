@@ -60,10 +60,11 @@ def test_second_run_is_shared_and_copies_its_outputs(runs):
     first.mkdir()
     second.mkdir()
     assert spice.run(deck(runs, "one"), "divider", first)["vout"] == pytest.approx(0.5)
-    figures = spice.run(deck(runs, "two"), "divider", second)
+    figures = spice.run(deck(runs, "two"), "renamed", second)
     assert figures["vout"] == pytest.approx(0.5)
     assert (second / "out.txt").read_text() == (first / "out.txt").read_text()
-    assert (second / "divider.log").read_text().startswith("* shared")
+    assert (second / "renamed.log").read_text().startswith("* shared")
+    assert sorted(path.name for path in second.iterdir()) == ["out.txt", "renamed.log", "renamed.sp"]
     assert not (first / "divider.log").read_text().startswith("* shared")
 
 

@@ -220,7 +220,7 @@ make wakeup     # one closed-loop wake-up on transistors at typical, recorded in
 make test       # the measurement, model and logic tests
 ```
 
-`make signoff` runs the whole sign-off of the macro (about 57 minutes on eight cores),
+`make signoff` runs the whole sign-off of the macro (57 minutes on eight cores in run E),
 `signoff run signoff/detmix.toml` that of the drawn detmix (after `make layout`), and
 `make bench BENCH=model CORNER=ss_cold` runs one sign-off bench at one corner. `make flow` puts the
 sequencer through the stock flow into `build/flow`. Block benches used while designing are in
