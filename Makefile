@@ -19,7 +19,8 @@ $(BUILD)/rtl/wake_seq.vvp: rtl/wake_seq.sv
 
 # DETECTION MIXER LAYOUT
 # Magic draws detmix into build/layout/detmix.gds. Its input is /dev/null so that a Tcl error ends
-# the run instead of leaving Magic at its prompt.
+# the run instead of leaving Magic at its prompt. The benches simulate build/layout/detmix.spice,
+# Magic's capacitance-only extraction with each transistor's fingers merged into one device.
 .PHONY: layout
 layout:
 	mkdir -p $(BUILD)/layout
@@ -28,6 +29,13 @@ layout:
 	  -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/detmix.tcl \
 	  < /dev/null > $(BUILD)/layout/magic.log 2>&1
 	test -s $(BUILD)/layout/detmix.gds
+	rm -rf $(BUILD)/layout/extract
+	mkdir -p $(BUILD)/layout/extract
+	cp $(BUILD)/layout/detmix.gds $(BUILD)/layout/extract/
+	LAYOUT_DIR=$(BUILD)/layout/extract magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/extract.tcl \
+	  < /dev/null > $(BUILD)/layout/extract/magic.log 2>&1
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/layout/extract/detmix.magic.spice $(BUILD)/layout/detmix.spice
 
 # MAIN JOB
 # One closed-loop wake-up on transistors at typical, recorded in runs/wakeup.csv.

@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from measure import tonefit
+from measure.offset import K_IF_MV_PER_DEG
 from model import detector, hold, loop, macro, spice
 from model.calibrate import calibrated
 
@@ -20,6 +21,10 @@ WAKEUP_HORIZON = 1e-3
 # the extracted detmix (.ci/run on a clean clone of commit 57e51ef). The bench takes four minutes
 # on eight cores, so the model takes its figure as a design input.
 OFFSET_3SIGMA_DEG = 0.447
+
+# The offset is a voltage at the detector input, which the offset bench refers through its own
+# constant, so in degrees it grows as a corner's k_if falls.
+OFFSET_3SIGMA_MV = OFFSET_3SIGMA_DEG * K_IF_MV_PER_DEG
 
 
 def main():
@@ -47,7 +52,9 @@ def main():
         ripple_deg = abs(slope_if) * cal["ripple"]
         beat_deg = abs(slope_if) * cal["beat"]
         noise_deg = abs(slope_if) * cal["noise_rms"]
-        worst_deg = abs(math.degrees(theta_held)) + OFFSET_3SIGMA_DEG + 3 * noise_deg
+        k_if = wanted * math.pi / 360 * 1e3
+        offset_deg = OFFSET_3SIGMA_MV / k_if
+        worst_deg = abs(math.degrees(theta_held)) + offset_deg + 3 * noise_deg
         theta_balance, _ = errors(cal["balance"])
 
         # wake-up
@@ -89,7 +96,7 @@ def main():
         "wakeup_us": wake * 1e6,
         "irr_db": loop.rejection_db(theta_held, delta_held),
         "irr_mismatch_db": loop.rejection_db(math.radians(worst_deg), delta_held),
-        "k_if_mv_per_deg": wanted * math.pi / 360 * 1e3,
+        "k_if_mv_per_deg": k_if,
         "gain_db": macro.gain_db(wanted),
         "gain_ratio": path["first_if_i"] / path["first_if_q"],
         "control_mv": control * 1e3,
@@ -111,7 +118,8 @@ def main():
         "beat_deg": beat_deg,
         "noise_deg": noise_deg,
         "noise_resistor_share": cal["small"]["resistor_share"],
-        "offset_deg": OFFSET_3SIGMA_DEG,
+        "offset_deg": offset_deg,
+        "offset_mv": OFFSET_3SIGMA_MV,
         "theta_worst_deg": worst_deg,
     }
     if cal["margin"] is not None:

@@ -14,65 +14,44 @@ wrdata out.txt v(out)
 .end
 """
 
-NETLIST = """* {comment}
-.subckt divider a b gnd
+NETLIST = """.subckt divider a b gnd
 r1 a b {top}
 r2 b gnd 1k
 .ends
 """
 
 
-@pytest.fixture
-def runs(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "RUNS", tmp_path / "runs")
-    return tmp_path
-
-
-def deck(folder, comment="", top="1k", netlist_comment=""):
-    netlist = folder / f"netlist_{top}_{len(netlist_comment)}.spice"
-    netlist.write_text(NETLIST.format(comment=netlist_comment, top=top))
+def deck(folder, top="1k", comment=""):
+    netlist = folder / f"netlist_{top}.spice"
+    netlist.write_text(NETLIST.format(top=top))
     return DIVIDER.format(comment=comment, netlist=netlist)
 
 
-# KEYS
-def test_comments_leave_the_key_alone(runs):
-    assert spice.run_key(deck(runs, "tt")) == spice.run_key(deck(runs, "ss_hot temp=105", netlist_comment="x"))
+def test_run_writes_deck_log_and_outputs_in_its_folder(tmp_path):
+    figures = spice.run(deck(tmp_path), "divider", tmp_path)
+    assert figures["vout"] == pytest.approx(0.5)
+    assert (tmp_path / "divider.sp").is_file()
+    assert "vout" in (tmp_path / "divider.log").read_text()
+    assert (tmp_path / "out.txt").is_file()
 
 
-def test_included_netlist_changes_the_key(runs):
-    assert spice.run_key(deck(runs)) != spice.run_key(deck(runs, top="2k"))
-
-
-def test_kit_includes_are_keyed_by_path(runs, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(runs / "kit"))
-    text = f".include {runs / 'kit' / 'models.spice'}\n"
-    assert "models.spice" in spice._included(text, frozenset())
-
-
-def test_missing_include_fails(runs):
-    with pytest.raises(OSError):
-        spice.run_key(f".include {runs / 'absent.spice'}\n")
-
-
-# RUNS
-def test_second_run_is_shared_and_copies_its_outputs(runs):
-    first, second = runs / "first", runs / "second"
+def test_every_run_simulates_its_own_deck(tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
     first.mkdir()
     second.mkdir()
-    assert spice.run(deck(runs, "one"), "divider", first)["vout"] == pytest.approx(0.5)
-    figures = spice.run(deck(runs, "two"), "renamed", second)
-    assert figures["vout"] == pytest.approx(0.5)
-    assert (second / "out.txt").read_text() == (first / "out.txt").read_text()
-    assert (second / "renamed.log").read_text().startswith("* shared")
-    assert sorted(path.name for path in second.iterdir()) == ["out.txt", "renamed.log", "renamed.sp"]
-    assert not (first / "divider.log").read_text().startswith("* shared")
+    assert spice.run(deck(tmp_path, comment="tt"), "divider", first)["vout"] == pytest.approx(0.5)
+    assert spice.run(deck(tmp_path, top="3k", comment="tt"), "divider", second)["vout"] == pytest.approx(0.25)
+    assert (second / "divider.log").read_text() != (first / "divider.log").read_text()
+    assert not list(tmp_path.glob("**/*.lock"))
 
 
-def test_failed_run_is_not_shared(runs):
-    folder = runs / "bad"
-    folder.mkdir()
-    broken = deck(runs).replace("xdiv in out 0 divider", "xdiv in out 0 nosuchcell")
-    for _ in range(2):
-        with pytest.raises(spice.SimulationError):
-            spice.run(broken, "broken", folder)
-        assert not (folder / "broken.log").read_text().startswith("* shared")
+def test_failed_run_raises(tmp_path):
+    broken = deck(tmp_path).replace("xdiv in out 0 divider", "xdiv in out 0 nosuchcell")
+    with pytest.raises(spice.SimulationError):
+        spice.run(broken, "broken", tmp_path)
+    assert (tmp_path / "broken.log").is_file()
+
+
+def test_missing_figure_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.require({"vout": 0.5}, ["vout", "iout"], "divider")
