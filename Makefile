@@ -41,20 +41,20 @@ layout:
 # One closed-loop wake-up on transistors at typical, recorded in runs/wakeup.csv.
 wakeup: rtl layout
 	mkdir -p $(BUILD)
-	signoff sim $(CONFIG) selfcal --corner tt 2>&1 | tee $(BUILD)/wakeup.log
+	signoff sim $(CONFIG) selfcal --corner tt --samples 0 2>&1 | tee $(BUILD)/wakeup.log
 	$(PYTHON) -m measure.record $(BUILD)/wakeup.log selfcal tt \
-	  "signoff sim $(CONFIG) selfcal --corner tt" "$(NETLIST)" > $(BUILD)/wakeup.csv
+	  "signoff sim $(CONFIG) selfcal --corner tt --samples 0" "$(NETLIST)" > $(BUILD)/wakeup.csv
 	mv $(BUILD)/wakeup.csv runs/wakeup.csv
 
 # MISMATCH WAKE-UPS
-# Eight fixed mismatch seeds of the whole macro at typical, four at a time. Every block runs as its
-# schematic here, which keeps a run near 12 minutes; the sign-off run judges the drawn detmix.
+# The sign-off's eight fixed mismatch seeds of the whole macro at typical, with the drawn detmix,
+# eight at a time.
 MISMATCH_SAMPLES := 8
-MISMATCH_RUN := signoff sim $(CONFIG) selfcal --corner tt --samples $(MISMATCH_SAMPLES) --schematic -j 4
-wakeup-mismatch: rtl
+MISMATCH_RUN := signoff sim $(CONFIG) selfcal --corner tt --samples $(MISMATCH_SAMPLES) -j 8
+wakeup-mismatch: rtl layout
 	mkdir -p $(BUILD)
 	$(MISMATCH_RUN) --out $(BUILD)/wakeup_mismatch 2>&1 | tee $(BUILD)/wakeup_mismatch.log
-	$(PYTHON) -m measure.mismatch $(BUILD)/wakeup_mismatch/spec/selfcal tt "schematic" "$(MISMATCH_RUN)" \
+	$(PYTHON) -m measure.mismatch $(BUILD)/wakeup_mismatch/spec/selfcal tt "$(NETLIST)" "$(MISMATCH_RUN)" \
 	  irr_db image_mv wanted_mv vc_held_mv vcm_held_mv ready_us ripple_peak_mv > $(BUILD)/wakeup_mismatch.csv
 	mv $(BUILD)/wakeup_mismatch.csv runs/wakeup_mismatch.csv
 

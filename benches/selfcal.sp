@@ -28,6 +28,7 @@ xdut rfp rfn lo1ip lo1in lo1qp lo1qn lo2ip lo2in lo2qp lo2qn ifp ifn iref enrx e
 + daeweavercal iq_gain_err=0.005
 xload ifp ifn if_load
 
+.options klu
 .control
 set num_threads=1
 

@@ -36,6 +36,7 @@ def deck(title, setup, body, control):
         f".include {ROOT / 'cells' / 'daeweavercal.spice'}",
         f".include {ROOT / 'benches' / 'common' / 'stimulus.spice'}",
         body.strip(),
+        ".options klu",
         ".control",
         "set num_threads=1",
         control.strip(),
