@@ -58,6 +58,18 @@ wakeup-mismatch: rtl layout
 	  irr_db image_mv wanted_mv vc_held_mv vcm_held_mv ready_us ripple_peak_mv > $(BUILD)/wakeup_mismatch.csv
 	mv $(BUILD)/wakeup_mismatch.csv runs/wakeup_mismatch.csv
 
+# PHASE AND GAIN PARTS OF EACH MISMATCH SEED
+# The model's calibration runs at the eight seeds, split at the held control of the sign-off's own
+# mismatch wake-ups (or those of make wakeup-mismatch, with WAKEUPS=build/wakeup_mismatch/spec/selfcal).
+WAKEUPS ?= $(BUILD)/signoff/daeweavercal/spec/selfcal
+SPLIT_RUN := signoff sim $(CONFIG) model --corner tt --samples $(MISMATCH_SAMPLES) -j 8
+.PHONY: mismatch-split
+mismatch-split: rtl layout
+	mkdir -p $(BUILD)
+	$(SPLIT_RUN) --out $(BUILD)/mismatch_split 2>&1 | tee $(BUILD)/mismatch_split.log
+	$(PYTHON) -m measure.split $(WAKEUPS) $(BUILD)/mismatch_split/spec/model tt "$(SPLIT_RUN)" \
+	  > $(BUILD)/mismatch_split.csv; status=$$?; mv $(BUILD)/mismatch_split.csv runs/mismatch_split.csv; exit $$status
+
 # CROSSED CORNERS
 # Every block's shortest bench at the three crossed corners, recorded in runs/crossed.csv.
 crossed: layout
