@@ -4,7 +4,8 @@
 .param vdd=1.8
 .param flo=14.8e6
 .param tlo={1/flo}
-.param tref=13.75e-9
+.param edge=21.4n
+.param tref={5n+edge/2}
 .param amp=0.01
 
 * SUPPLY AND BIAS
@@ -12,25 +13,27 @@ Vdd vdd 0 {vdd}
 Iib vdd ib 10u
 
 * SEQUENCE
-* BIAS 1 to 251 ns, OC 251 to 563.5 ns, TRK from 626 ns
+* wake_seq at 32 MHz from ENCAL: RSTH for the 8 BIAS cycles, OC for 18 of the 20 OC cycles, TRK
+* from the end of OC
 Ven en 0 PULSE(0 {vdd} 1n 0.2n 0.2n 10u 20u)
 Vrst rsth 0 PWL(0 0 1n 0 1.2n {vdd} 251n {vdd} 251.2n 0)
-Voc oc 0 PWL(0 0 251n 0 251.2n {vdd} 563.5n {vdd} 563.7n 0)
-Vtrk trk 0 PWL(0 0 626n 0 626.2n {vdd})
+Voc oc 0 PWL(0 0 251n 0 251.2n {vdd} 813.5n {vdd} 813.7n 0)
+Vtrk trk 0 PWL(0 0 876n 0 876.2n {vdd})
 
 * AUXILIARY TONE
-* auxmix output levels, edges and impedance from detmix_lodrive.sp, fundamental in sine phase from tref
-Vlop lops 0 PULSE({vdd-1.08} {vdd-0.12} 5n 17.5n 17.5n {tlo/2-17.5n} {tlo})
-Vlon lons 0 PULSE({vdd-0.12} {vdd-1.08} 5n 17.5n 17.5n {tlo/2-17.5n} {tlo})
+* auxmix output at typical from detmix_lodrive.sp, common mode 0.59 V below VDD, 1.95 V peak to
+* peak differential and 17 ns from 10 to 90 %, fundamental in sine phase from tref
+Vlop lops 0 PULSE({vdd-1.0775} {vdd-0.1025} 5n {edge} {edge} {tlo/2-edge} {tlo})
+Vlon lons 0 PULSE({vdd-0.1025} {vdd-1.0775} 5n {edge} {edge} {tlo/2-edge} {tlo})
 Rlop lops lop 10k
 Rlon lons lon 10k
 Clop lop 0 15f
 Clon lon 0 15f
 
 * INPUT
-* in phase from 13 to 18 LO periods after tref, in quadrature from 18 to 22
-Bvd vd 0 V = {amp}*sin(2*pi*flo*(time-tref))*u(time-tref-13*tlo)*u(tref+18*tlo-time)
-+ - {amp}*cos(2*pi*flo*(time-tref))*u(time-tref-18*tlo)*u(tref+22*tlo-time)
+* in phase from 21 to 29 LO periods after tref, in quadrature from 29 to 37, all within CAL
+Bvd vd 0 V = {amp}*sin(2*pi*flo*(time-tref))*u(time-tref-21*tlo)*u(tref+29*tlo-time)
++ - {amp}*cos(2*pi*flo*(time-tref))*u(time-tref-29*tlo)*u(tref+37*tlo-time)
 Binp inps 0 V = {vdd-0.45} + 0.5*v(vd)
 Binn inns 0 V = {vdd-0.45} - 0.5*v(vd)
 Rinp inps inp 900
@@ -38,10 +41,9 @@ Rinn inns inn 900
 
 * CLAMP
 * holds the plates at the control common mode during tracking so the pin currents can be read
-* a 0.2 V differential step from 1500 ns gives the output resistance
-Vclp clps 0 PWL(0 {0.615*vdd} 1500n {0.615*vdd} 1501n {0.615*vdd+0.1})
-Vcln clns 0 PWL(0 {0.615*vdd} 1500n {0.615*vdd} 1501n {0.615*vdd-0.1})
-Vcls cls 0 PWL(0 0 600n 0 601n 1)
+Vclp clps 0 {0.615*vdd}
+Vcln clns 0 {0.615*vdd}
+Vcls cls 0 PWL(0 0 850n 0 851n 1)
 Sclp vcp clps cls 0 clamp
 Scln vcn clns cls 0 clamp
 .model clamp sw vt=0.5 vh=0.1 ron=1 roff=1e13
@@ -55,7 +57,7 @@ X1 inp inn lop lon vcp vcn ib en oc trk rsth vdd 0 detmix
 set num_threads=1
 option method=gear
 save v(vcp) v(vcn) v(x1.yp) v(x1.yn) v(x1.vcmb) v(x1.c1p) v(x1.c1n) i(vdd) i(vclp) i(vcln) v(x1.vref)
-tran 0.2n 1750n
+tran 0.2n 2520n
 
 * RESET OF THE PLATES FROM 0 V
 meas tran vcm_rst find v(x1.vcmb) at=250n
@@ -66,36 +68,39 @@ meas tran vcp_rst find v(vcp) at=250n
 meas tran vcn_rst find v(vcn) at=250n
 
 * OFFSET CANCELLATION
-meas tran ycm_oc avg v(x1.yp) from=500n to=560n
+meas tran ycm_oc avg v(x1.yp) from=750n to=810n
 let c1d = v(x1.c1p) - v(x1.c1n)
 meas tran c1d_300 find c1d at=300n
-meas tran c1d_400 find c1d at=400n
 meas tran c1d_500 find c1d at=500n
-meas tran c1d_563 find c1d at=563n
+meas tran c1d_700 find c1d at=700n
+meas tran c1d_813 find c1d at=813n
 
 * TRACKING, TWO WHOLE LO PERIODS A WINDOW
-meas tran ip_res avg i(vclp) from=700n to=835.135n
-meas tran in_res avg i(vcln) from=700n to=835.135n
-meas tran ip_inph avg i(vclp) from=1000n to=1135.135n
-meas tran in_inph avg i(vcln) from=1000n to=1135.135n
-meas tran ip_quad avg i(vclp) from=1330n to=1465.135n
-meas tran in_quad avg i(vcln) from=1330n to=1465.135n
-meas tran ip_step avg i(vclp) from=1600n to=1735.135n
-meas tran in_step avg i(vcln) from=1600n to=1735.135n
+* The clamp currents settle with a time constant near 110 ns, so each window closes a segment of
+* at least 400 ns. The output resistance is detmix_reach's, because a step read here takes
+* microseconds to settle.
+meas tran ip_res avg i(vclp) from=1299.5n to=1434.6n
+meas tran in_res avg i(vcln) from=1299.5n to=1434.6n
+meas tran ip_inph avg i(vclp) from=1840.1n to=1975.2n
+meas tran in_inph avg i(vcln) from=1840.1n to=1975.2n
+meas tran ip_quad avg i(vclp) from=2380.6n to=2515.7n
+meas tran in_quad avg i(vcln) from=2380.6n to=2515.7n
 meas tran idd_bias avg i(vdd) from=150n to=250n
-meas tran idd_trk avg i(vdd) from=700n to=835.135n
-meas tran vref avg v(x1.vref) from=700n to=835.135n
+meas tran idd_trk avg i(vdd) from=1299.5n to=1434.6n
+meas tran vref avg v(x1.vref) from=1299.5n to=1434.6n
 
 let amp = 0.01
-let gdet_ms = 1e3*(ip_inph - ip_res)/amp
-let gdet_n_ms = -1e3*(in_inph - in_res)/amp
-let quad_na = 1e9*(ip_quad - ip_res)
-let rout_mohm = 1e-6*0.2/((in_step - ip_step) - (in_res - ip_res))
-let loop_dc = 1e-3*gdet_ms*1e6*rout_mohm
+* The clamps hold the plates above the common mode that the CMFB settles at, so each side also
+* carries a common-mode current that changes with the input. The gains are taken differentially.
+let dres = ip_res - in_res
+let gdet_ms = 1e3*((ip_inph - in_inph) - dres)/(2*amp)
+let quad_na = 1e9*((ip_quad - in_quad) - dres)/2
+let skew_deg = 180/pi*atan(-quad_na*1e-9/(gdet_ms*1e-3*amp))
+let clamp_cm_na = -1e9*(ip_res + in_res)/2
 echo "RESULTS"
-print gdet_ms gdet_n_ms quad_na rout_mohm loop_dc
+print gdet_ms quad_na skew_deg clamp_cm_na
 print ycm_oc vref vcm_rst t_rst_p t_rst_n vcp_rst vcn_rst
-print c1d_400 c1d_500 c1d_563 ip_res in_res
+print c1d_500 c1d_700 c1d_813 ip_res in_res
 let idd_bias_ua = -1e6*idd_bias
 let idd_trk_ua = -1e6*idd_trk
 print idd_bias_ua idd_trk_ua

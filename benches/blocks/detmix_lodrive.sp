@@ -38,11 +38,15 @@ xaux inap inan inbp inbn loap loan lobp lobn auxp auxn iba en vdd 0 auxmix
 cwp auxp 0 15f
 cwn auxn 0 15f
 
-* DETMIX AS THE LOAD, TRACKING
+* DETMIX AS THE LOAD
+* wake_seq timing from ENCAL at 20 ns, so the load is in OC through most of the window below
+vrsth rsth 0 pwl(0 0 20n 0 20.2n {vdd} 270n {vdd} 270.2n 0)
+voc oc 0 pwl(0 0 270n 0 270.2n {vdd} 832.5n {vdd} 832.7n 0)
+vtrk trk 0 pwl(0 0 895n 0 895.2n {vdd})
 vif ifs 0 {vdd-0.45}
-rifp ifs ifp 1k
-rifn ifs ifn 1k
-xdet ifp ifn auxp auxn vcp vcn ibd en 0 en 0 vdd 0 detmix
+rifp ifs ifp 900
+rifn ifs ifn 900
+xdet ifp ifn auxp auxn vcp vcn ibd en oc trk rsth vdd 0 detmix
 
 * STATIC COPY FOR THE OUTPUT IMPEDANCE
 * The inputs are AC-coupled, so this copy rests balanced and gives the impedance at mid-swing.

@@ -3,22 +3,33 @@
 
 .param vdd=1.8
 
-* SUPPLY, BIAS AND SEQUENCE IN TRACKING
+* SUPPLY, BIAS AND SEQUENCE
+* OC first, then tracking as in CAL
 vdd vdd 0 {vdd}
 iib vdd ib 10u
 ven en 0 {vdd}
-voc oc 0 0
+voc oc 0 {vdd}
 vtrk trk 0 {vdd}
 vrst rsth 0 0
 
 * AUXILIARY OUTPUT AND IF, STATIC
-vlop lop 0 {vdd-0.12}
-vlon lon 0 {vdd-1.08}
+* the auxmix output's levels at typical, from detmix_lodrive.sp
+vlop lop 0 {vdd-0.1025}
+vlon lon 0 {vdd-1.0775}
 vin ins 0 {vdd-0.45}
 rinp ins inp 1k
 rinn ins inn 1k
 
 xdut inp inn lop lon vcp vcn ib en oc trk rsth vdd 0 detmix
+
+* OFFSET CORRECTION HELD
+* Once S1-S2 open, C1 and C2 hold the sense-pair gates where OC left them. A DC solution would
+* leave them to junction leakage instead, which moves the output common mode by tens of mV at
+* 105 C, so each is tied through 1 Gohm to a source set from the OC operating point.
+vholdp holdp 0 {0.615*vdd}
+vholdn holdn 0 {0.615*vdd}
+rholdp xdut.c1p holdp 1g
+rholdn xdut.c1n holdn 1g
 
 * DIFFERENTIAL PLATE VOLTAGE
 * The common mode floats, so the CMFB holds it as in calibration.
@@ -26,6 +37,12 @@ vd vcp vcn 0
 
 .control
 set num_threads=1
+op
+let held_p = v(xdut.c1p)
+let held_n = v(xdut.c1n)
+alter vholdp dc = held_p
+alter vholdn dc = held_n
+alter voc dc = 0
 dc vd -1.2 1.2 0.01
 let gout = deriv(-i(vd))
 let rout_mohm = 1/gout/1e6

@@ -3,21 +3,24 @@
 
 .param vdd=1.8
 .param flo=14.8e6 tlo={1/flo}
-.param edge=17.5n
+.param edge=21.4n
 .param aspur=0.53 aspur2=0.08 again=0.54m
 
 * SUPPLY, BIAS AND SEQUENCE
-* BIAS 1 to 251 ns, OC 251 to 563.5 ns, TRK from 626 ns
+* wake_seq at 32 MHz from ENCAL: RSTH for the 8 BIAS cycles, OC for 18 of the 20 OC cycles, TRK
+* from the end of OC
 vdd vdd 0 {vdd}
 iib vdd ib 10u
 ven en 0 pwl(0 0 1n 0 1.2n {vdd})
 vrst rsth 0 pwl(0 0 1n 0 1.2n {vdd} 251n {vdd} 251.2n 0)
-voc oc 0 pwl(0 0 251n 0 251.2n {vdd} 563.5n {vdd} 563.7n 0)
-vtrk trk 0 pwl(0 0 626n 0 626.2n {vdd})
+voc oc 0 pwl(0 0 251n 0 251.2n {vdd} 813.5n {vdd} 813.7n 0)
+vtrk trk 0 pwl(0 0 876n 0 876.2n {vdd})
 
 * AUXILIARY OUTPUT AT THE AUXMIX LEVELS AND IMPEDANCE
-vlop lops 0 pulse({vdd-1.08} {vdd-0.12} 5n {edge} {edge} {tlo/2-edge} {tlo})
-vlon lons 0 pulse({vdd-0.12} {vdd-1.08} 5n {edge} {edge} {tlo/2-edge} {tlo})
+* at typical from detmix_lodrive.sp: common mode 0.59 V below VDD, 1.95 V peak to peak
+* differential, 17 ns from 10 to 90 %
+vlop lops 0 pulse({vdd-1.0775} {vdd-0.1025} 5n {edge} {edge} {tlo/2-edge} {tlo})
+vlon lons 0 pulse({vdd-0.1025} {vdd-1.0775} 5n {edge} {edge} {tlo/2-edge} {tlo})
 rlop lops lop 10k
 rlon lons lon 10k
 clop lop 0 15f
@@ -49,7 +52,7 @@ xdut inp inn lop lon vcp vcn ib en oc trk rsth vdd 0 detmix
 set num_threads=1
 option method=gear
 save v(vcp) v(vcn) v(inp) v(inn)
-tran 0.1n 1.93u 0.9u
+tran 0.1n 2.18u 1.15u
 linearize v(vcp) v(vcn) v(inp) v(inn)
 let vd = v(vcp) - v(vcn)
 let t = time

@@ -12,8 +12,9 @@ vtrk trk 0 {vdd}
 vrst rsth 0 0
 
 * AUXILIARY OUTPUT AND IF, STATIC
-vlop lop 0 {vdd-0.12}
-vlon lon 0 {vdd-1.08}
+* the auxmix output's levels at typical, from detmix_lodrive.sp
+vlop lop 0 {vdd-0.1025}
+vlon lon 0 {vdd-1.0775}
 vin ins 0 {vdd-0.45}
 rinp ins inp 1k
 rinn ins inn 1k
@@ -28,6 +29,12 @@ vcn vcn ctl 0
 vyp xdut.ytp ctl 1m
 vyn xdut.ytn ctl 1m
 
+* SWITCH REPLICAS
+* The extracted netlist renumbers the cell's devices, so the overdrive is read on one finger of
+* each half, as drawn, at the switch's own gate, channel and body voltages.
+xrepn ctl vdd ctl 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepp ctl 0 ctl vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58
+
 .control
 set num_threads=1
 * The held range at ss_cold starts at 0.885 V, where the PMOS half keeps 0.15 V of overdrive.
@@ -38,8 +45,8 @@ foreach vnow 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.
   op
   let ron_p = 1e-3/abs(i(vcp))/1e3
   let ron_n = 1e-3/abs(i(vcn))/1e3
-  let vov_n = @m.xdut.xmtrpn.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xmtrpn.msky130_fd_pr__nfet_01v8[vth]
-  let vov_p = @m.xdut.xmtrpp.msky130_fd_pr__pfet_01v8_lvt[vgs] - @m.xdut.xmtrpp.msky130_fd_pr__pfet_01v8_lvt[vth]
+  let vov_n = @m.xrepn.msky130_fd_pr__nfet_01v8[vgs] - @m.xrepn.msky130_fd_pr__nfet_01v8[vth]
+  let vov_p = @m.xrepp.msky130_fd_pr__pfet_01v8_lvt[vgs] - @m.xrepp.msky130_fd_pr__pfet_01v8_lvt[vth]
   echo "$vnow,$&ron_p,$&ron_n,$&vov_n,$&vov_p"
   let vc_now = $vnow
   if vc_now ge 0.9
