@@ -45,18 +45,20 @@ XMIB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 XMIBOFF IB en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTAIL tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ 100 uA Gilbert tail
 XMPDS pbias IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPD pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ PMOS reference diode of the folding sources, 10 uA
+* Every finger width below is the drawing's. The kit bins each finger width apart, and the reference
+* in 8 um fingers against the drawn 4 um gave the folding sources 16 % more current than drawn.
+XMPD pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ PMOS reference diode of the folding sources, 10 uA
 * a short-channel copy for the references, whose lighter gate line settles within the reset
 XMPRS pref IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPR pref pref VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPR pref pref VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=1.74 as=0.87 pd=13.16 ps=6.58
 XMPROFF pref EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPDOFF pbias EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * cascode gates: folding points 10 uA x 25 kohm below VDD, load sources near 0.25 V
 XMBPCS vbpc IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRBPC VDD vbps VSS sky130_fd_pr__res_high_po w=0.35 l=26 $ sets the folding sources' Vsd near 0.25 V
-XMBPC vbpc vbpc vbps VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ density of the cascodes, so they copy the shift
+XMBPC vbpc vbpc vbps VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=10 ad=6.96 as=8.352 pd=50.9 ps=61.08 $ density of the cascodes, so they copy the shift
 XMBPCOFF vbpc EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMBNCS vbnc pref VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMBNCS vbnc pref VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=1.74 as=0.87 pd=13.16 ps=6.58
 XMBNC vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long and narrow for the load's headroom
 XMBNCOFF vbnc en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -109,10 +111,10 @@ XMPCHNP gn rst_b vcmb VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29
 XMINP dp gp tail VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ weak inversion for gm, area for offset
 XMINN dn gn tail VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * an in-phase input lowers the current taken from fn, so VCP rises
-XMQ1 fn LOP dp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold for headroom, long for the folding node's resistance
-XMQ2 fp LOP dn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMQ3 fp LON dp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMQ4 fn LON dn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMQ1 fn LOP dp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ low threshold for headroom, long for the folding node's resistance
+XMQ2 fp LOP dn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMQ3 fp LON dp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMQ4 fn LON dn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * FOLDED CASCODE
 * 10 um fingers, drawn as such, because 5 um fingers halve the output resistance and double the
@@ -169,9 +171,9 @@ XMRYP yp rst_b yn VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=
 XRFP yp ytp VSS sky130_fd_pr__res_high_po w=0.35 l=80
 XRFN yn ytn VSS sky130_fd_pr__res_high_po w=0.35 l=80
 XMTRPN ytp trk_on VCP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, as its junction leaks into the plate
-XMTRPP VCP trk_b ytp VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 $ low threshold for ss_cold, plate on the inner diffusion
+XMTRPP VCP trk_b ytp VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ low threshold for ss_cold, plate on the inner diffusion
 XMTRNN ytn trk_on VCN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMTRNP VCN trk_b ytn VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+XMTRNP VCN trk_b ytn VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
 XMRHPN VCP rst vcmb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRHPP VCP rst_b vcmb VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRHNN VCN rst vcmb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -313,3 +313,51 @@ one after another, irr and the model take identical runs from one another throug
 sign-off takes two cores beside the macro's eight. The whole `.ci/run` then took 59 minutes on a
 clean clone of commit 67e9163, with every figure unchanged. The specification's 30 minutes is still
 missed, which `signoff/pending` records under `ci_time`.
+
+## Wake-up run four times over its budget
+With the drawn detmix a closed-loop wake-up took 31 to 34 minutes on one thread, against the plan's
+15, so twelve wake-ups (four corners and eight mismatch seeds) could not fit CI's time. We profiled
+the first 0.4 us of the tt wake-up (`benches/selfcal.sp` cut to 0.4 us, `signoff sim` at tt on
+commit a9aadb1, with three to five other ngspice runs on the eight cores):
+
+| netlist and solver | time points | iterations | device evaluation | total |
+|---|---|---|---|---|
+| Magic's extraction (247 transistors, one a finger), Sparse 1.3 | 19,614 | 61,817 | 120 s | 181 s |
+| fingers merged (111 transistors), Sparse 1.3 | 19,588 | 61,753 | 71 s | 115 s |
+| fingers merged, KLU | 19,588 | 61,753 | 58 s | 89 s |
+| fingers merged, KLU, tanh-shaped LO edges | 7,824 | 29,322 | 23 s | 35 s |
+
+Magic writes each finger as a transistor of its own, and the drawing carries shorted dummies. The
+layout build now merges the fingers that share all four nets, model, length and finger width into
+one device with nf fingers and their summed junction areas, drops the transistors and capacitors
+whose every terminal is on one net, and keeps every wiring capacitance of the extraction
+(`layout/merge_fingers.py`, signed off through the detmix `extracted` key). The wake-up and the
+model's transient runs use KLU (`.noise` keeps Sparse). The whole tt wake-up then took 13.0 minutes
+with six other runs beside it, and held 52.584 dB at 124.61 mV with 0.2652 mV of ripple peak,
+against 52.59 dB, 124.55 mV and 0.2611 mV before (`signoff sim` of `benches/selfcal.sp` at tt on
+commit a9aadb1, pulse LOs).
+
+About 40 of the 49 time points per nanosecond follow the LO1 pulse corners, after each of which
+ngspice cuts its step to a tenth of the edge. LO edges shaped as a tanh with the ramp's 10-90 % time
+have no corners, and cut the time points 2.5 times, but the truncation-error control then passed
+too coarse a step over each edge: the tt wake-up held 45.7 dB with 5.7 mV of control ripple at the
+usual trtol of 7, 49.7 dB at trtol 3, and 53.0 dB with 0.26 mV at trtol 1, where the run took
+longer (17.3 minutes) than with pulse LOs. The benches keep their pulse LOs.
+
+## Schematic and drawn detmix disagree on the tracking CMFB (found)
+The cause of the thousandfold difference at ff, 1.62 V, 105 C is a netlist that differs, which puts
+the schematic on the wrong side of a narrow bias point. The folding-source reference XMPD was w=16 in
+two 8 um fingers in the schematic and four 4 um fingers in the drawing. LVS merges parallel devices
+and matched them, but the kit bins the two finger widths apart, so from the same 10 uA the folding
+source carried 70.8 uA in the schematic against 60.9 uA drawn, and with OC high the outputs sat at
+1.071 V against 0.928 V about the 0.998 V reference. In tracking, C1 and C2 float in the operating
+point, so junction leakage sets the sense-pair gates (0.66 V in the schematic, 0.27 V drawn at
+105 C), the sense pair lets go and the output common mode rises 40 to 60 mV. The schematic landed
+109 mV above the reference, where the CMFB pair is out of range (DC gain 0.75), and the drawn cell
+8 mV below it (1235). The schematic with XMPD in four fingers alone gave 1026 and an operating point
+within 10 mV of the drawn cell's. Supply sweeps from 1.60 to 1.66 V were smooth on both. Runs:
+`signoff sim benches/crossed/crossed.toml stab_det --corner ff_hot_1v62`, with and without
+`--schematic`, and with `--at vdd=` and `--at temp=`, on commit b730662. The schematic now carries
+the drawn finger widths of XMPD, XMBPC, XMPR, XMBNCS, XMQ1 to XMQ4, XMTRPP and XMTRNP (LVS matches).
+The stability bench still leaves C1 and C2 to leakage in its tracking case, where the model's
+small-signal run holds them at the offset loop's operating point, which is not mended yet.
