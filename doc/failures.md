@@ -254,16 +254,6 @@ same with the drawn cell). The input short of 0.5 um halves left part of the IF 
 and with Vaux switching the offset loop demodulated the image residual and cancelled it as offset,
 so CAL stopped short of the true null. With 5 um halves the same run holds 52.4 dB at 126 mV.
 
-## Schematic and drawn detmix disagree on the tracking CMFB (open)
-At ff, 1.62 V, 105 C (a crossed corner) stab_det on the detmix schematic finds no unity-gain
-crossing in the tracking common-mode loop (DC gain 0.75, outputs 109 mV above the reference), while
-the extracted cell of the same commit gives a DC gain of 1235 there. The device sizes of the CMFB
-match one for one. Widening the mirror (XMCMM 3.5, 4 and 4.5 um) or the loads (9.9 um) restores
-the schematic there, but each cut the offset-cancellation common-mode gain of the drawn cell at
-ss_cold below the project's 20 (19.9, 19.6 and 13.3 with wider sense tails), so they were taken
-back. The crossed-corner benches now simulate the drawn detmix, as sign-off does, and the cause of
-the difference is not found.
-
 ## Hand-run ngspice drew other mismatch
 Decks run by hand with ngspice, outside `signoff sim`, started without the kit's HSPICE
 compatibility mode (`set ngbehavior=hsa`), which signoff writes into its own start-up file. The same
@@ -345,6 +335,11 @@ usual trtol of 7, 49.7 dB at trtol 3, and 53.0 dB with 0.26 mV at trtol 1, where
 longer (17.3 minutes) than with pulse LOs. The benches keep their pulse LOs.
 
 ## Schematic and drawn detmix disagree on the tracking CMFB (found)
+At ff, 1.62 V, 105 C (a crossed corner) stab_det on the detmix schematic found no unity-gain
+crossing in the tracking common-mode loop (DC gain 0.75, outputs 109 mV above the reference), while
+the extracted cell gave a DC gain of 1235 there. Widening the mirror (XMCMM 3.5, 4 and 4.5 um) or the
+loads (9.9 um) restored the schematic, but each cut the offset-cancellation common-mode gain of the
+drawn cell at ss_cold below the project's 20, so they were taken back.
 The cause of the thousandfold difference at ff, 1.62 V, 105 C is a netlist that differs, which puts
 the schematic on the wrong side of a narrow bias point. The folding-source reference XMPD was w=16 in
 two 8 um fingers in the schematic and four 4 um fingers in the drawing. LVS merges parallel devices
