@@ -124,10 +124,9 @@ these blocks through the corner's models and the signed-off netlists:
 - at 105 C, the extracted hold deck on ten fixed mismatch seeds, and the LO2 quadrature at the held
   and at the drooped plates.
 
-Each block run is one ngspice process on one thread, and the runs follow one another. irr makes the
-same detector and calibration runs at its corner, and the hold row's run at ss_hot repeats ss_hot,
-so a deck whose text and included files (comments aside) match a run already made in the build is
-copied from build/runs instead of being simulated again, and its log says so.
+Each block run is one ngspice process on one thread, and the runs follow one another. Every bench,
+corner and mismatch sample simulates its own decks, so irr makes its own detector and calibration
+runs beside the model's.
 
 The 1 deg step shows the direction in which a pure phase error moves the residual. Along it the
 residual splits into a phase part t and a gain part d, both linear in the control, so that

@@ -298,8 +298,8 @@ typical had not finished after 90 minutes. The model and irr ran their five bloc
 inside each job, the hold ran four at once, and both configurations took all eight cores from
 signoff, so up to about fifty ngspice runs shared eight cores and the wake-ups, which are the
 longest single runs (31 minutes alone), were starved to the end. Each job now runs its block runs
-one after another, irr and the model take identical runs from one another through build/runs
-(the hold row's ss_cold and ss_hot runs are the same condition too), and the drawn detmix's
+one after another, irr and the model took identical runs from one another through a run store
+(removed again once the runs were made cheaper, because benches share no results), and the drawn detmix's
 sign-off takes two cores beside the macro's eight. The whole `.ci/run` then took 59 minutes on a
 clean clone of commit 67e9163, with every figure unchanged. The specification's 30 minutes is still
 missed, which `signoff/pending` records under `ci_time`.
