@@ -356,3 +356,23 @@ within 10 mV of the drawn cell's. Supply sweeps from 1.60 to 1.66 V were smooth 
 the drawn finger widths of XMPD, XMBPC, XMPR, XMBNCS, XMQ1 to XMQ4, XMTRPP and XMTRNP (LVS matches).
 The stability bench still leaves C1 and C2 to leakage in its tracking case, where the model's
 small-signal run holds them at the offset loop's operating point, which is not mended yet.
+
+## Closed loop holds 7 mV under the model at ss_cold (open)
+At ss_cold the wake-up holds its control 7 mV under the model's calibrated control and about 1 dB
+lower in rejection. The cause is not found. These candidates were listed by reading the model
+(`model/`) and the block runs it uses, each with the figure that would tell it apart, and none was
+run yet:
+
+- The model and irr hold both plates at 8/13 VDD, but the closed loop holds them at the CMFB's own
+  level, 62 mV lower at tt (selfcal, 1045.8 mV) and 45 mV lower at ss_cold (`make block
+  BENCH=detmix_reach CORNER=ss_cold`, 0.952 V). The model's null with the plates at selfcal's held
+  common mode tells.
+- The image residual is demodulated during OC, where Vaux already switches, and cancelled as offset.
+  The model's detector run has no IF during OC. The offset store at the end of OC in the ss_cold
+  wake-up, against a wake-up with the tone held off until TRK closes, tells.
+- The drawn cell's own offset at ss_cold is not in the model's held control. The offset bench's
+  nominal residual at ss_cold tells.
+- t and d are taken as lines from 0 and 0.2 V of control. The phase part at 90 mV in irr's image
+  run tells.
+- The loop's 56 deg of margin at ss_cold leaves a tail after its overshoot. selfcal's control trend
+  over the last 320 ns before TRK opens tells.
