@@ -2,8 +2,10 @@
 
 Magic writes every finger of a multi-finger transistor as its own device, which more than doubles
 the transistors that a bench evaluates. Fingers that share all four nets, model, length and finger
-width become one device with nf fingers and the summed junction areas, as the schematic writes
-them. Every wiring capacitance of the extraction is kept.
+width become one finger with the multiplier m, so ngspice evaluates it once, and each keeps the
+finger's width, because the kit's threshold shift follows the width of one instance. mult takes the
+same count, which the kit's mismatch model divides by. Junction areas are the fingers' mean. Every
+wiring capacitance of the extraction is kept.
 
 python3 layout/merge_fingers.py build/layout/extract/detmix.magic.spice build/layout/detmix.spice
 """
@@ -99,8 +101,8 @@ def merged(devices):
                 other = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[key] if swapped else key
                 total[key] += float(values.get(other, "0"))
             fingers += count
-        values = {"w": f"{width * fingers:.6g}", "l": length, "nf": str(fingers)}
-        values |= {key: f"{total[key]:.6g}" for key in SIZE}
+        values = {"w": f"{width:.6g}", "l": length, "m": str(fingers), "mult": str(fingers)}
+        values |= {key: f"{total[key] / fingers:.6g}" for key in SIZE}
         result.append((members[0][0], [drain, gate, source, bulk], model, values))
     return result + others
 

@@ -32,15 +32,15 @@ def merged(tmp_path, text=EXTRACTION):
 
 def test_parallel_fingers_become_one_device_with_summed_areas(tmp_path):
     lines = merged(tmp_path)
-    fingers = [line for line in lines if "w=4 " in line and "nf=2" in line]
+    fingers = [line for line in lines if "w=2 " in line and "m=2 mult=2" in line]
     assert len(fingers) == 1
-    assert "ad=1.2 as=0.35 pd=7 ps=3" in fingers[0]
+    assert "ad=0.6 as=0.175 pd=3.5 ps=1.5" in fingers[0]
 
 
 def test_other_finger_width_stays_apart(tmp_path):
     lines = merged(tmp_path)
     assert sum("nfet" in line for line in lines) == 2
-    assert any("w=4 l=0.5 nf=1" in line for line in lines)
+    assert any("w=4 l=0.5 m=1 mult=1" in line for line in lines)
 
 
 def test_shorted_dummies_go_and_wiring_stays(tmp_path):

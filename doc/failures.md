@@ -319,9 +319,14 @@ commit a9aadb1, with three to five other ngspice runs on the eight cores):
 
 Magic writes each finger as a transistor of its own, and the drawing carries shorted dummies. The
 layout build now merges the fingers that share all four nets, model, length and finger width into
-one device with nf fingers and their summed junction areas, drops the transistors and capacitors
-whose every terminal is on one net, and keeps every wiring capacitance of the extraction
-(`layout/merge_fingers.py`, signed off through the detmix `extracted` key). The wake-up and the
+one finger with the multiplier m (and the kit's mult, which its mismatch model divides by), drops
+the transistors and capacitors whose every terminal is on one net, and keeps every wiring
+capacitance of the extraction (`layout/merge_fingers.py`, signed off through the detmix `extracted`
+key). A first cut wrote each group as one device with nf fingers and the summed width. That moved
+the detmix offset-loop common-mode gain at ss_cold from 23.0 to 16.5, under the project's 20,
+because the kit scales its threshold shift by the width of one instance, so nf devices with the
+summed width behave as wider transistors than the drawn fingers. With m the gain is 22.988 as on
+Magic's own netlist, and the margins agree within 0.1 deg (stab_det at ss_cold on both). The wake-up and the
 model's transient runs use KLU (`.noise` keeps Sparse). The whole tt wake-up then took 13.0 minutes
 with six other runs beside it, and held 52.584 dB at 124.61 mV with 0.2652 mV of ripple peak,
 against 52.59 dB, 124.55 mV and 0.2611 mV before (`signoff sim` of `benches/selfcal.sp` at tt on
