@@ -35,7 +35,7 @@ layout:
 	LAYOUT_DIR=$(BUILD)/layout/extract magic -dnull -noconsole \
 	  -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/extract.tcl \
 	  < /dev/null > $(BUILD)/layout/extract/magic.log 2>&1
-	$(PYTHON) layout/merge_fingers.py $(BUILD)/layout/extract/detmix.magic.spice $(BUILD)/layout/detmix.spice
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/layout/extract/detmix_flat.spice $(BUILD)/layout/detmix.spice detmix
 
 # MAIN JOB
 # One closed-loop wake-up on transistors at typical, recorded in runs/wakeup.csv.

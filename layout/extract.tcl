@@ -5,6 +5,11 @@ set folder $env(LAYOUT_DIR)
 cd $folder
 gds read detmix.gds
 load detmix
+
+# Extract one flat cell, so that junctions and coupling across the generators' cell boundaries
+# come out as in a flat drawing.
+flatten detmix_flat
+load detmix_flat
 select top cell
 expand
 
@@ -17,5 +22,5 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice -o detmix.magic.spice
+ext2spice -o detmix_flat.spice
 quit -noprompt

@@ -4,10 +4,12 @@ Magic writes every finger of a multi-finger transistor as its own device, which 
 the transistors that a bench evaluates. Fingers that share all four nets, model, length and finger
 width become one finger with the multiplier m, so ngspice evaluates it once, and each keeps the
 finger's width, because the kit's threshold shift follows the width of one instance. mult takes the
-same count, which the kit's mismatch model divides by. Junction areas are the fingers' mean. Every
-wiring capacitance of the extraction is kept.
+same count, which the kit's mismatch model divides by. Junction areas are the fingers' mean. Magic
+puts a net's whole diffusion on one finger and zero on the others, and the model clips each
+instance's perimeter beyond the gate edge at zero, so the merged perimeter is the finger width plus
+the mean of what the fingers carried beyond it. Every wiring capacitance of the extraction is kept.
 
-python3 layout/merge_fingers.py build/layout/extract/detmix.magic.spice build/layout/detmix.spice
+python3 layout/merge_fingers.py build/layout/extract/detmix_flat.spice build/layout/detmix.spice detmix
 """
 
 import re
@@ -94,15 +96,19 @@ def merged(devices):
     for (model, length, width, gate, bulk, _), members in groups.items():
         _, (drain, _, source, _), _, _ = members[0]
         total = dict.fromkeys(SIZE, 0.0)
+        excess = {"pd": 0.0, "ps": 0.0}
         fingers = 0
         for _, nets, values, count in members:
             swapped = nets[0] != drain
             for key in SIZE:
                 other = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[key] if swapped else key
                 total[key] += float(values.get(other, "0"))
+                if key in excess:
+                    excess[key] += max(float(values.get(other, "0")) - width * count, 0.0)
             fingers += count
         values = {"w": f"{width:.6g}", "l": length, "m": str(fingers), "mult": str(fingers)}
-        values |= {key: f"{total[key] / fingers:.6g}" for key in SIZE}
+        values |= {key: f"{total[key] / fingers:.6g}" for key in ("ad", "as")}
+        values |= {key: f"{width + excess[key] / fingers:.6g}" for key in ("pd", "ps")}
         result.append((members[0][0], [drain, gate, source, bulk], model, values))
     return result + others
 
@@ -122,8 +128,9 @@ def write(name, ports, devices, capacitors):
     return "\n".join(lines) + "\n", sum(farads for *_, farads in kept)
 
 
-def main(source, target):
-    name, ports, devices, capacitors = parse(Path(source).read_text())
+def main(source, target, name=None):
+    extracted, ports, devices, capacitors = parse(Path(source).read_text())
+    name = name or extracted
     if not devices:
         raise NetlistError(f"{source} holds no device")
     simulated = merged(devices)
@@ -133,8 +140,8 @@ def main(source, target):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: merge_fingers.py MAGIC_NETLIST OUTPUT")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: merge_fingers.py MAGIC_NETLIST OUTPUT [CELL]")
     try:
         main(*sys.argv[1:])
     except (NetlistError, OSError) as error:

@@ -34,7 +34,7 @@ def test_parallel_fingers_become_one_device_with_summed_areas(tmp_path):
     lines = merged(tmp_path)
     fingers = [line for line in lines if "w=2 " in line and "m=2 mult=2" in line]
     assert len(fingers) == 1
-    assert "ad=0.6 as=0.175 pd=3.5 ps=1.5" in fingers[0]
+    assert "ad=0.6 as=0.175 pd=3.5 ps=2" in fingers[0]
 
 
 def test_other_finger_width_stays_apart(tmp_path):
@@ -57,3 +57,15 @@ def test_garbled_extraction_fails(tmp_path):
         merged(tmp_path, EXTRACTION.replace("C0 A VSS 2.5f", "C0 A VSS two"))
     with pytest.raises(merge_fingers.NetlistError):
         merged(tmp_path, "* empty\n")
+
+
+def test_lumped_diffusion_keeps_its_perimeter_beyond_the_gate_edge(tmp_path):
+    lumped = """.subckt cell A B G VDD VSS
+X0 A G B VDD sky130_fd_pr__pfet_01v8_lvt ad=3.9 pd=28.7 as=3.8 ps=27.7 w=4.5 l=0.35
+X1 B G A VDD sky130_fd_pr__pfet_01v8_lvt ad=0 pd=0 as=0 ps=0 w=4.5 l=0.35
+X2 A G B VDD sky130_fd_pr__pfet_01v8_lvt ad=0 pd=0 as=0 ps=0 w=4.5 l=0.35
+.ends
+"""
+    line = next(line for line in merged(tmp_path, lumped) if "pfet" in line)
+    # 28.7 - 4.5 and 27.7 - 4.5 of sidewall beyond the gate edge, shared by three fingers
+    assert "m=3 mult=3 ad=1.3 as=1.26667 pd=12.5667 ps=12.2333" in line
