@@ -3,14 +3,15 @@
 + IREF ENRX ENCAL OC TRK RSTH VDD VSS iq_gain_err=0
 
 * BIAS
-xbias IREF ENRX ENCAL ib_rfi ib_rfq ib_if ib_di ib_dq ib_aux ib_det VDD VSS bias
+xbias IREF ENRX ENCAL ib_rf ib_if ib_di ib_dq ib_aux ib_det VDD VSS bias
 
 * RF MIXERS
+* Both cells take their tail gates from one net, ib_rf.
 * A positive iq_gain_err makes the I path's first-IF amplitude larger than the Q path's by
 * that fraction. The load lengths move 1.25 times as much, because the contact heads and the
 * output's own resistance take about a fifth of a length change (irr prints the ratio).
-xrfi RFP RFN LO1IP LO1IN if1ip if1in ib_rfi ENRX VDD VSS rfmix gain_trim={iq_gain_err*0.625}
-xrfq RFP RFN LO1QP LO1QN if1qp if1qn ib_rfq ENRX VDD VSS rfmix gain_trim={-iq_gain_err*0.625}
+xrfi RFP RFN LO1IP LO1IN if1ip if1in ib_rf ENRX VDD VSS rfmix gain_trim={iq_gain_err*0.625}
+xrfq RFP RFN LO1QP LO1QN if1qp if1qn ib_rf ENRX VDD VSS rfmix gain_trim={-iq_gain_err*0.625}
 
 * LO2 DELAY CELLS
 * The Q cell takes the control the other way round.
@@ -43,8 +44,7 @@ cw_ifp IFP VSS 20f
 cw_ifn IFN VSS 20f
 cw_vcp vcp VSS 15f
 cw_vcn vcn VSS 15f
-cw_ib_rfi ib_rfi VSS 10f
-cw_ib_rfq ib_rfq VSS 10f
+cw_ib_rf ib_rf VSS 20f
 cw_ib_if ib_if VSS 10f
 cw_ib_di ib_di VSS 10f
 cw_ib_dq ib_dq VSS 10f

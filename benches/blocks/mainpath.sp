@@ -9,8 +9,8 @@
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Ven en 0 dc {vdd}
-Iibi 0 ibi dc 10u
-Iibq 0 ibq dc 10u
+Iibi 0 ibi dc 40u
+Iibq 0 ibq dc 40u
 Iibif 0 ibif dc 10u
 
 * RF 900 MHz, 40 mV differential open circuit

@@ -5,7 +5,7 @@
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Ven en 0 dc {vdd}
-Iib 0 ib dc 10u
+Iib 0 ib dc 40u
 
 * RF 900 MHz, 40 mV differential open circuit
 Vrfp rfsp 0 dc 0 sin(0 20m 900meg)
