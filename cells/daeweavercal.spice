@@ -8,8 +8,8 @@ xbias IREF ENRX ENCAL ib_rf ib_if ib_di ib_dq ib_aux ib_det VDD VSS bias
 * RF MIXERS
 * Both cells take their tail gates from one net, ib_rf.
 * A positive iq_gain_err makes the I path's first-IF amplitude larger than the Q path's by
-* that fraction. The load lengths move 1.25 times as much, because the contact heads and the
-* output's own resistance take about a fifth of a length change (irr prints the ratio).
+* that fraction. The load lengths move 1.25 times as much, because the output's own resistance
+* and the loads' capacitance take about a fifth of a length change (irr prints the ratio).
 xrfi RFP RFN LO1IP LO1IN if1ip if1in ib_rf ENRX VDD VSS rfmix gain_trim={iq_gain_err*0.625}
 xrfq RFP RFN LO1QP LO1QN if1qp if1qn ib_rf ENRX VDD VSS rfmix gain_trim={-iq_gain_err*0.625}
 
