@@ -401,7 +401,7 @@ On the way:
   12.5 dB at 657 uA), which caps the least-gain point near 12.4 dB.
 
 The spread is now 3.66 dB, from 12.36 dB at ff, 1.62 V, 105 C to 16.01 dB at ss_hot (`signoff sim
-benches/blocks/blocks.toml mainbias --schematic` at the locked corners and at 105 C, helper-rfbias
+benches/blocks/blocks.toml mainbias --schematic` at the locked corners and at 105 C, on
 commit 35ecab3), and the model at ff, 1.98 V, 105 C gives 13.4 dB, tau 382 ns and a 2.75 us
 wake-up (`signoff sim signoff/daeweavercal.toml model --corner ff_cold --at temp=105`, commit
 b7e974a).
