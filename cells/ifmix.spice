@@ -5,14 +5,16 @@ XMinvp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 XMinvn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * TAIL MIRROR
-XMib IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA/um unit
+XMib IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; tail's own length
 XMpass IB EN nmir VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff nmir enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMtaili taili nmir VSS VSS sky130_fd_pr__nfet_01v8 w=90 nf=10 l=0.5 ad=26.1 as=26.1 pd=180.6 ps=180.6 ; 0.5 mA
-XMtailq tailq nmir VSS VSS sky130_fd_pr__nfet_01v8 w=90 nf=10 l=0.5 ad=26.1 as=26.1 pd=180.6 ps=180.6
+* The I and Q tails set the two paths' gains against each other, so each is 450 um2
+* (about 0.16 mV of threshold mismatch) at the first cut's headroom.
+XMtaili taili nmir VSS VSS sky130_fd_pr__nfet_01v8 w=300 nf=30 l=1.5 ad=87 as=87 pd=600.6 ps=600.6 ; 0.5 mA
+XMtailq tailq nmir VSS VSS sky130_fd_pr__nfet_01v8 w=300 nf=30 l=1.5 ad=87 as=87 pd=600.6 ps=600.6
 
 * INPUT GATE BIAS
-XMsink pstr nmir VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsink pstr nmir VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMpstr pstr pstr VDD VDD sky130_fd_pr__pfet_01v8 w=20 nf=4 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; low Vdsat
 XMoffp pstr EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMstr vin pstr VDD VDD sky130_fd_pr__pfet_01v8 w=20 nf=4 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6

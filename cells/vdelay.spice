@@ -6,19 +6,21 @@ XMI2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 XMOFF IB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * BIAS MIRRORS
-* NMOS unit is w=2 l=1 per 10 uA, PMOS unit w=8 l=1 per 10 uA
-XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB1 PB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMT1 TS1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=1 nf=6 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 130 uA first slow pair
+* NMOS unit is w=4 l=2 per 10 uA, PMOS unit w=16 l=2 per 10 uA. Every mirror from IB to the
+* pair tails sets the output swing, which the IF mixer quads turn into I/Q gain, so the chain
+* runs at four times the area of its first cut.
+XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB1 PB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMT1 TS1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=2 nf=6 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ 130 uA first slow pair
 
 * CONTROL TAIL BIAS
 * The control tails run at a quarter of the unit density from a diode of their own. At the
 * plates' extremes the cut-off side's tail sits 0.42 V (20 uA in XRDEG) below the other source.
-XMP2 NB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
-XMB2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMC7 CS7 NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA
-XMC8 CS8 NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA
+XMP2 NB PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA
+XMB2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMC7 CS7 NB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 20 uA
+XMC8 CS8 NB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 20 uA
 
 * INPUT GATE BIAS
 * replica of a pair device at its own current density over 0.3 V of tail headroom
@@ -34,27 +36,27 @@ XRBN VGB GN VSS sky130_fd_pr__res_high_po w=0.35 l=49.2
 * Split tails with a degeneration resistor keep the steering linear over 0.8 V of control.
 * VCP above VCN moves tail current to the slow path and delays the output.
 * lvt pair keeps the split tails saturated with the plates 0.3 V either side of 0.61 VDD
-XM7 D7 VCP CS7 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM8 D8 VCN CS8 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM7 D7 VCP CS7 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM8 D8 VCN CS8 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRDEG CS7 CS8 VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 21k, about 16 deg/V per cell at tt
 
 * CONTROL MIRRORS
 * The PMOS diodes take their gates 0.6 V below their drains, so the control pair stays
 * saturated at 1.62 V and -40 C, where the PMOS threshold is above 1.1 V.
-XP7 D7 G7 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XP8 D8 G8 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP7 D7 G7 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=2 nf=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XP8 D8 G8 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=2 nf=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XRLS7 D7 G7 VSS sky130_fd_pr__res_high_po w=0.35 l=59 $ 60k
 XRLS8 D8 G8 VSS sky130_fd_pr__res_high_po w=0.35 l=59
-XML7 G7 IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA shift
-XML8 G8 IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP7M N7 G7 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XP8M N8 G8 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMK7 N7 IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes back the shift current
-XMK8 N8 IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN7 N7 N7 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN8 N8 N8 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMTS TS2 N7 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 uA at centre
-XMTF TF N8 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 uA at centre
+XML7 G7 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA shift
+XML8 G8 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP7M N7 G7 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=2 nf=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XP8M N8 G8 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=2 nf=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMK7 N7 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes back the shift current
+XMK8 N8 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN7 N7 N7 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN8 N8 N8 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTS TS2 N7 VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 200 uA at centre
+XMTF TF N8 VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 200 uA at centre
 
 * FAST PATH
 XM5 OUTN GP TF VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
