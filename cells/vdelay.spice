@@ -53,10 +53,10 @@ XP7M N7 G7 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=2 nf=2 ad=13.92 as=13.92 pd=96
 XP8M N8 G8 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=2 nf=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMK7 N7 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes back the shift current
 XMK8 N8 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN7 N7 N7 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XN8 N8 N8 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMTS TS2 N7 VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 200 uA at centre
-XMTF TF N8 VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 200 uA at centre
+XN7 N7 N7 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XN8 N8 N8 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTS TS2 N7 VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=29 as=29 pd=200.58 ps=200.58 $ 200 uA at centre, wider for headroom at ss_hot
+XMTF TF N8 VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=29 as=29 pd=200.58 ps=200.58 $ 200 uA at centre
 
 * FAST PATH
 XM5 OUTN GP TF VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
