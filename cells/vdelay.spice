@@ -59,18 +59,20 @@ XMTS TS2 N7 VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=29 as=29 pd=200.5
 XMTF TF N8 VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=29 as=29 pd=200.58 ps=200.58 $ 200 uA at centre
 
 * FAST PATH
-XM5 OUTN GP TF VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM6 OUTP GN TF VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The signal pairs' offsets shape the LO edges that the IF mixer quads turn into gain, so
+* each pair runs at four times the area of its first cut.
+XM5 OUTN GP TF VSS sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6 OUTP GN TF VSS sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * SLOW PATH
-XM1 SN GP TS1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2 SP GN TS1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM1 SN GP TS1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2 SP GN TS1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XR1P S1 SP VSS sky130_fd_pr__res_high_po w=1.41 l=18.73 $ 4.6k
 XR1N S1 SN VSS sky130_fd_pr__res_high_po w=1.41 l=18.73
 XR1C VDD S1 VSS sky130_fd_pr__res_high_po w=1.41 l=1.8 $ 0.5k, keeps the second pair's tail saturated at 1.62 V
-XC1 SP SN sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 $ sets the slow path delay
-XM3 OUTN SP TS2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM4 OUTP SN TS2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XC1 SP SN sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ sets the slow path delay beside the second pair's gates
+XM3 OUTN SP TS2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM4 OUTP SN TS2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * SHARED LOAD
 XRLP X OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=2.59 $ 875, sets the swing
