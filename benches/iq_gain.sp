@@ -16,7 +16,7 @@ voff off 0 0
 * A held LO2 pair sits at 0 V on both legs, so its delay cell rests balanced and the quads of
 * that path pass nothing to the IF. The running pair's mean steps by 0.4 V at the start, which
 * its delay cell's input coupling takes about 250 ns to settle, so LO1 and the RF tone start
-* only then and the costly 1 GHz edges are simulated over the fit window alone.
+* only then and the costly 1 GHz edges are simulated from 50 ns before the fit window.
 xlo1i lo1ip lo1in lo_pair period=1n tedge=60p delay={t_rf}
 xlo1q lo1qp lo1qn lo_pair period=1n tedge=60p delay={t_rf+250p}
 xlo2i lo2ip lo2in lo_pair period={1/115e6} tedge=200p delay=0 swing={swing_i}
