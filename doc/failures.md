@@ -416,3 +416,27 @@ mirror instead slowed the tail settling at ss_cold to 0.41 us and was taken back
 three times the 0.10 % that the mismatch budget allows the whole path, and the tail alone carries
 about 0.2 % (I/Q). Reaching the budget needs about 25 times the tail area or tail degeneration,
 which cost bias settling or tail headroom at ss_cold.
+
+## I/Q gain error in the delay cells' signal pairs
+Switching mismatch off one group of devices at a time (`benches/blocks/iqpath.sp` at tt, seeds 1 to
+4, schematic) showed the delay cells giving about 0.7 % rms of I/Q gain error at the IF, most of it
+from their signal pairs, and the ifmix tails 0.43 %. The error does not come through the LO
+amplitude, whose gain per volt of swing is only 0.03: four times the area in the vdelay bias chain
+halved the amplitude mismatch and left the error. It comes through the quad-gate common mode
+(10 mV moves the gain by -0.11 %) and the LO edge shape that the pair offsets set. The ifmix tails
+are now 300/1.5 um and the vdelay signal pairs have four times their area, which brought ifmix and
+vdelay together from 1.41 % to 0.45 % sigma (iqpath, seeds 1 to 8). On the way:
+
+- The ifmix tail at L = 1.5 against its 0.5 um reference lost 10 % of its current, so the reference
+  and its sink moved to L = 1.5 too.
+- The vdelay bias chain at L = 2 left the slow-path tail source 1 mV out of saturation at ss_hot
+  at the control's extreme, so XMTS, XMTF, N7 and N8 are 25 % wider.
+- The larger vdelay pairs loaded the slow node and raised the delay slope from 18 to 29 deg/V. A
+  wider degeneration cut the ss_cold margin of XMC7 to 16 mV, so the slow-path capacitor XC1 went
+  from 5.1 to 4.3 um instead (17.9 deg/V).
+
+## iq_gain fit moved with the window
+The first iq_gain deck started LO1 and the RF tone with the transient and took 140 s a sample, and
+its 15 MHz fit moved by 0.2 % with the window's position, because the delay cells' LO2 coupling was
+still settling. LO1 and the tone now start at 250 ns, and the fit runs from 300 to 500 ns, where the
+figure moves by about 0.01 % with the window.
