@@ -299,4 +299,99 @@ the plan's own review), against the design as it stands:
      - rfmix string at 75 uA without a pass device in the mirrors, OC until 0.81 us, four times the
        area in the rfmix reference and bleed mirrors.
      - ``make wakeup-mismatch`` (``runs/wakeup_mismatch.csv``). The gain mismatch that the loop
-       cannot correct remains, and the row ``mismatch`` stays in ``signoff/pending``.
+       cannot correct remained, and the fourth release took it up (G3, Q3 and Q4 below).
+
+The review of the plan for the fourth release (findings G1 to G7), and the work items of that
+release (Q1 to Q8), against the design as it stands. Run F is the whole ``.ci/run`` on a clean
+clone of commit ac0d509 (35.1 minutes on eight cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1, Q2
+     - With the drawn detmix a wake-up took 31 to 34 minutes on one thread, so the four corner and
+       eight mismatch wake-ups could not fit CI's time.
+     - serious
+     - The benches simulate Magic's flat extraction with each transistor's fingers merged into one
+       instance with the multiplier m, every capacitance kept (``layout/merge_fingers.py``), and the
+       wake-up and the model's transient runs use KLU. The profile is in ``doc/failures.md``.
+     - Run F: 35.1 minutes in all, a wake-up about 13 minutes with every core busy; the tt
+       wake-up held 52.584 dB against 52.59 dB before the change, and stab_det agrees with Magic's
+       own netlist to 0.1 deg. ``ci_time`` stays in ``signoff/pending`` for the specification's
+       aim of 30 minutes.
+   * - G2, Q5
+     - tau spread 5.3 times, and the wake-up at ff, 1.98 V, 105 C took 3.18 us.
+     - serious
+     - The rfmix and ifmix tails are biased from a current that rises with temperature and with a
+       low sheet resistance (two weak-inversion stages on res_high_po, fed from IREF).
+     - Block bench ``mainbias``: 3.66 dB of gain spread from 12.36 to 16.01 dB over the whole
+       range. Run F: ``wakeup`` and ``wakeup_hot`` 2.75 us everywhere, ``loop_pm`` at least
+       67.6 deg (ss_cold, tau 182 ns); tau is 365 ns at ff, 1.98 V, 105 C against the plan's
+       300 ns (``tau_hot`` in ``signoff/pending``).
+   * - G3, Q4
+     - At the 2 sigma seed the gain leak and the random gain error leave about 42 dB, and the
+       third release held 31.9 dB on seed 1.
+     - serious
+     - One shared rfmix tail reference with degenerated bleed and string mirrors, ifmix tails of
+       300/1.5 um and delay-cell pairs of four times the area, each matched device its own
+       instance. A short bench, ``iq_gain``, prints the I/Q gain error at the IF for each seed.
+     - Run F: ``selfcal_mismatch`` met on all eight seeds (42.81 to 78.84 dB); ``iq_gain_sigma``
+       0.603 % over 30 seeds against 0.10 %, in ``signoff/pending``.
+   * - G4
+     - The model added a fixed 0.447 deg of offset at every corner, though k_if falls to 1.10 mV
+       per degree fast and hot.
+     - serious
+     - The model refers the offset bench's figure in volts at the detector input (0.447 deg times
+       the bench's 1.85 mV per degree) to each corner's own k_if.
+     - Run F: ``hold_irr`` 42.87 dB at ff, 1.98 V, 105 C with 0.496 deg of offset there (k_if
+       1.67 mV per degree).
+   * - G5, G7
+     - The gain loop's speed and the phase-only mode's uncorrected trim offset.
+     - moderate
+     - Planned with the gain calibration mode of the fifth release.
+     - Not built yet.
+   * - G6
+     - The plan's sequence table showed 12 OC cycles.
+     - moderate
+     - The tables in the README and datasheet show the 88-cycle sequence.
+     - seq bench (``seq_bench``); the detmix block benches follow the same timing (Q8).
+   * - Q1
+     - irr and the model took identical runs from one another through a run store, so a fault or
+       a mismatch sample could reuse another design's run.
+     - serious
+     - The store is gone. Every bench, corner and sample simulates its own decks.
+     - ``tests/test_spice_runs.py``; run F, where irr and the model each made their own runs.
+   * - Q3
+     - The mismatch wake-ups' residual had not been split into its phase and gain parts.
+     - moderate
+     - ``make mismatch-split`` runs the model's calibration at the eight seeds and splits each
+       seed's held residual at its own held control.
+     - ``runs/mismatch_split.csv``, from run F's wake-ups.
+   * - Q6
+     - The detmix schematic's tracking CMFB had no loop gain at ff, 1.62 V, 105 C where the drawn
+       cell kept 1235.
+     - moderate
+     - The schematic carried other finger widths than the drawing (XMPD in 8 um fingers against
+       4 um drawn), which the kit bins apart. It now carries the drawn widths.
+     - ``doc/failures.md``; LVS of the drawn detmix (``signoff run signoff/detmix.toml``). The
+       stability bench's floating C1 and C2 in tracking stay in ``signoff/pending``.
+   * - Q7
+     - At ss_cold the closed loop holds 7 mV under the model's control.
+     - moderate
+     - Cause not found. The candidates and the figure that tells each apart are listed in
+       ``doc/failures.md``.
+     - Not covered; ``corners`` in ``signoff/pending``.
+   * - Q8
+     - The detmix block benches ran the old 12-cycle OC timing.
+     - moderate
+     - They follow the 88-cycle sequence and drive the LO port at the auxmix output's levels;
+       ``loop.sp`` and ``detmix_hold.sp`` are removed, because selfcal and the hold bench do their
+       jobs. Hand runs go through ``signoff sim`` or the Makefile, which write the project's own
+       init lines.
+     - ``make block BENCH=... CORNER=tt`` for each remaining detmix bench.

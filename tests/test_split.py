@@ -25,10 +25,10 @@ def test_sign_of_the_control_matters():
     assert minus["theta_deg"] == pytest.approx(math.degrees(0.05))
 
 
-def write(folder, seed, text):
+def write(folder, seed, text, log="run.log"):
     sample = folder / f"tt_sample_{seed}"
     sample.mkdir(parents=True)
-    (sample / "run.log").write_text(text)
+    (sample / log).write_text(text)
 
 
 def test_seeds_pair_up_and_a_missing_run_is_listed(tmp_path):
@@ -36,7 +36,7 @@ def test_seeds_pair_up_and_a_missing_run_is_listed(tmp_path):
     model_log = "".join(f"{key} = {value}\n" for key, value in MODEL.items())
     for seed in (2, 1):
         write(wake, seed, "irr_db = 41.5\nvc_held_mv = 100\nwanted_mv = 201\n")
-    write(model, 1, model_log)
+    write(model, 1, model_log, "command.log")
     table = rows(wake, model, "tt")
     assert [row["seed"] for row in table] == [1, 2]
     assert table[0]["status"] == "ran" and table[0]["irr_db"] == 41.5
@@ -46,7 +46,7 @@ def test_seeds_pair_up_and_a_missing_run_is_listed(tmp_path):
 def test_garbled_model_log_fails(tmp_path):
     wake, model = tmp_path / "wake", tmp_path / "model"
     write(wake, 1, "irr_db = 41.5\nvc_held_mv = 100\nwanted_mv = 201\n")
-    write(model, 1, "t_slope_mv_per_v = x\n")
+    write(model, 1, "t_slope_mv_per_v = x\n", "command.log")
     assert rows(wake, model, "tt")[0]["status"].startswith("failed: no")
     with pytest.raises(MismatchError):
         rows(tmp_path / "nothing", model, "tt")
