@@ -231,18 +231,34 @@ def delay_vs_control(build, runs):
 
 
 # HOLD DROOP
+def hold_conditions():
+    """The model's hold conditions that the locked rows judge, as (label, run folder name)."""
+    with open(LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    temps = dict(corners())
+    found = []
+    for row in limits["spec"]:
+        if row["figure"] != "model.irr_hold_db":
+            continue
+        temp = row.get("at", {}).get("temp")
+        for corner in row.get("corners", list(temps)):
+            if temp is None or temps[corner] == temp:
+                found.append((corner, corner))
+            else:
+                found.append((f"{corner}, {temp:g} C", f"{corner}_temp_{temp:g}"))
+    return found
+
+
 def hold_figures(build):
     """The model's hold figures at every process corner at 105 C."""
     found = {}
-    for corner, temp in corners():
-        names = [f"{corner}_temp_{HOLD_TEMP}"] + ([corner] if temp == HOLD_TEMP else [])
-        folders = [build / "spec" / "model" / name for name in names]
-        folder = next((folder for folder in folders if (folder / "command.log").is_file()), folders[0])
+    for label, name in hold_conditions():
+        folder = build / "spec" / "model" / name
         figures = printed_figures(folder / "command.log")
         missing = [name for name in HOLD_FIGURES if name not in figures]
         if missing:
             raise PlotError(f"{folder}/command.log prints no {', '.join(missing)}")
-        found[corner] = figures
+        found[label] = figures
     return found
 
 
