@@ -13,19 +13,25 @@ class MismatchError(ValueError):
     pass
 
 
-def sample_figures(folder):
-    """Figures that the deck and its post script printed in one sample's folder."""
+def log_figures(log):
+    """Every 'name = number' line of one log."""
     values = {}
-    logs = [folder / "run.log", folder / "post.log"]
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match and NUMBER.match(match.group(2)):
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def sample_figures(folder, first="run.log"):
+    """Figures that the deck or command and its post script printed in one sample's folder."""
+    logs = [folder / first, folder / "post.log"]
     if not logs[0].is_file():
-        raise MismatchError(f"{folder} has no run.log")
+        raise MismatchError(f"{folder} has no {first}")
+    values = {}
     for log in logs:
-        if not log.is_file():
-            continue
-        for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE.match(line)
-            if match and NUMBER.match(match.group(2)):
-                values[match.group(1)] = float(match.group(2))
+        if log.is_file():
+            values |= log_figures(log)
     return values
 
 

@@ -9,23 +9,10 @@ import csv
 import math
 import sys
 
-from measure.mismatch import FIGURE, NUMBER, MismatchError, sample_figures, samples
+from measure.mismatch import MismatchError, sample_figures, samples
 
 WAKEUP = ("irr_db", "vc_held_mv", "wanted_mv")
 MODEL = ("t_slope_mv_per_v", "t_zero_mv", "d_slope_mv_per_v", "d_zero_mv", "wanted_mv")
-
-
-def command_figures(folder):
-    """Figures that a command bench printed in one sample's folder."""
-    log = folder / "command.log"
-    if not log.is_file():
-        raise MismatchError(f"{folder} has no command.log")
-    values = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match and NUMBER.match(match.group(2)):
-            values[match.group(1)] = float(match.group(2))
-    return values
 
 
 def split(wakeup, model):
@@ -52,7 +39,7 @@ def rows(wakeup_folder, model_folder, corner):
         if seed not in wakeups or seed not in models:
             table.append({"seed": seed, "status": "failed: one of the two runs is missing"})
             continue
-        wakeup, model = sample_figures(wakeups[seed]), command_figures(models[seed])
+        wakeup, model = sample_figures(wakeups[seed]), sample_figures(models[seed], "command.log")
         missing = [f"wake-up {name}" for name in WAKEUP if name not in wakeup]
         missing += [f"model {name}" for name in MODEL if name not in model]
         if missing:
