@@ -159,15 +159,17 @@ row.
 ![rejection against phase error](irr_vs_phase.png)
 
 Rejection at typical with the plates held at eight controls, against the I/Q phase error at the IF
-mixer quad gates, beside 4/(theta² + delta²) for the bench's 0.48 % first-IF gain ratio
-(`make curves`, `runs/irr_sweep.csv`, every block as its schematic). The null lies about 0.2 deg
-from quadrature at the quad gates, because the rest of the path adds its own phase error, which is
-why the model calibrates against the image residual itself.
+mixer quad gates, beside 4/(theta² + delta²) for the bench's 0.50 % first-IF gain ratio
+(`make curves` on commit d1d8f04, `runs/irr_sweep.csv`, every block as its schematic). The best
+point, 52.0 dB, lies about 1 deg from quadrature at the quad gates, because the delay cells' swing
+and the rest of the path add their own phase and gain error, which is why the model calibrates
+against the image residual itself.
 
 ![delay correction against control](delay_vs_control.png)
 
 I/Q phase correction of the delay pair at 115 MHz against the held control at each corner, over
-the reach that detmix can hold (`make curves`, `runs/delay_sweep.csv`, detmix extracted).
+the reach that detmix can hold (`make curves` on commit d1d8f04, `runs/delay_sweep.csv`, detmix
+extracted).
 
 ![residual phase over mismatch seeds](residual_phase.png)
 
