@@ -34,10 +34,12 @@ figure comes from one run, **F**: the whole `.ci/run` on a clean clone of commit
 35.1 minutes (2106 s) on eight cores with the machine to itself. Its macro sign-off failed only on
 two rows of `signoff/pending` under which nothing failed any more (`selfcal_mismatch` and
 `offset_target`, both met), which were then removed. Run **G**, the whole `.ci/run` on a clean clone
-of commit d1d8f04 with that pending list, gave the same figures and ended with these verdict lines:
+of commit d1d8f04 with that pending list, gave the same figures within 0.01 dB in 40.2 minutes
+(2410 s, with three other runs beside it) and ended with these verdict lines:
 
 ```
-@@VERDICTS@@
+SIGNOFF OPEN daeweavercal (not signed off): 3 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt
+SIGNOFF PASS detmix: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
 The macro is open only on the project's own I/Q gain error row (`iq_gain_sigma`, 0.603 % against

@@ -65,7 +65,7 @@ the bias draw current, and the control stays on CH until the next wake-up.
 
 Every figure below comes from run **F**, the whole `.ci/run` on a clean clone of commit ac0d509.
 Run G, the same on commit d1d8f04, whose pending list no longer held the two rows that run F found
-met, gave the same figures, a macro sign-off of `SIGNOFF OPEN` (open only on the project's own
+met, gave the same figures within 0.01 dB, a macro sign-off of `SIGNOFF OPEN` (open only on the project's own
 I/Q gain error target) and a detmix sign-off of `SIGNOFF PASS`. Transistor runs take every block's
 schematic with estimated wire loads, except detmix, which is drawn and extracted (capacitance
 only). The model computes its figures from block runs at the same corner through the same
