@@ -321,10 +321,10 @@ clone of commit ac0d509 (35.1 minutes on eight cores).
      - The benches simulate Magic's flat extraction with each transistor's fingers merged into one
        instance with the multiplier m, every capacitance kept (``layout/merge_fingers.py``), and the
        wake-up and the model's transient runs use KLU. The profile is in ``doc/failures.md``.
-     - Run F: 35.1 minutes in all, a wake-up about 13 minutes with every core busy; the tt
-       wake-up held 52.584 dB against 52.59 dB before the change, and stab_det agrees with Magic's
-       own netlist to 0.1 deg. ``ci_time`` stays in ``signoff/pending`` for the specification's
-       aim of 30 minutes.
+     - Run F: 35.1 minutes in all, a wake-up about 13 minutes with every core busy. Before the
+       design changes the tt wake-up held 52.584 dB against 52.59 dB on Magic's own netlist, and
+       stab_det at ss_cold agreed with it to 0.1 deg (``doc/failures.md``). ``ci_time`` stays in
+       ``signoff/pending`` for the specification's aim of 30 minutes.
    * - G2, Q5
      - tau spread 5.3 times, and the wake-up at ff, 1.98 V, 105 C took 3.18 us.
      - serious
