@@ -5,20 +5,20 @@ XMinvp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 XMinvn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * TAIL MIRROR
-XMib IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; tail's own length
+XMib IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=48 nf=4 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; 40 uA, tail's own length
 XMpass IB EN nmir VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff nmir enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* The I and Q tails set the two paths' gains against each other, so each is 450 um2
-* (about 0.16 mV of threshold mismatch) at the first cut's headroom.
-XMtaili taili nmir VSS VSS sky130_fd_pr__nfet_01v8 w=300 nf=30 l=1.5 ad=87 as=87 pd=600.6 ps=600.6 ; 0.5 mA
-XMtailq tailq nmir VSS VSS sky130_fd_pr__nfet_01v8 w=300 nf=30 l=1.5 ad=87 as=87 pd=600.6 ps=600.6
+* The I and Q tails set the two paths' gains against each other, so each is 1800 um2
+* (about 0.08 mV of threshold mismatch) at the first cut's current density.
+XMtaili taili nmir VSS VSS sky130_fd_pr__nfet_01v8 w=600 nf=60 l=3 ad=174 as=174 pd=1201.2 ps=1201.2 ; 0.5 mA
+XMtailq tailq nmir VSS VSS sky130_fd_pr__nfet_01v8 w=600 nf=60 l=3 ad=174 as=174 pd=1201.2 ps=1201.2
 
 * INPUT GATE BIAS
-XMsink pstr nmir VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsink pstr nmir VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 10 uA
 XMpstr pstr pstr VDD VDD sky130_fd_pr__pfet_01v8 w=20 nf=4 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; low Vdsat
 XMoffp pstr EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMstr vin pstr VDD VDD sky130_fd_pr__pfet_01v8 w=20 nf=4 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XMrep vin vin vrep VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; input pair replica
+XMrep vin vin vrep VSS sky130_fd_pr__nfet_01v8 w=0.96 l=0.3 ad=0.28 as=0.28 pd=2.54 ps=2.54 ; input pair replica at its current density
 XRtail vrep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20 ; tail Vds about 0.2 V
 XCvin vin VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
@@ -35,16 +35,16 @@ XRqn gqn vin VSS sky130_fd_pr__res_high_po w=0.35 l=40
 * I CELL
 * The quad gates take the delay cell output directly. Low-threshold devices keep the input
 * pair saturated with a 1.30 V LO common mode at 1.62 V and -40 C.
-XMip xip gip taili VSS sky130_fd_pr__nfet_01v8 w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; gm 2.6 mS
-XMin xin gin taili VSS sky130_fd_pr__nfet_01v8 w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMip xip gip taili VSS sky130_fd_pr__nfet_01v8 w=24 nf=4 l=0.3 ad=6.96 as=6.96 pd=49.16 ps=49.16 ; 4x the first cut's area for I/Q gain
+XMin xin gin taili VSS sky130_fd_pr__nfet_01v8 w=24 nf=4 l=0.3 ad=6.96 as=6.96 pd=49.16 ps=49.16
 XMi1 IFN LOIP xip VSS sky130_fd_pr__nfet_01v8_lvt w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 20 fF per LO pin
 XMi2 IFP LOIN xip VSS sky130_fd_pr__nfet_01v8_lvt w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMi3 IFP LOIP xin VSS sky130_fd_pr__nfet_01v8_lvt w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMi4 IFN LOIN xin VSS sky130_fd_pr__nfet_01v8_lvt w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Q CELL
-XMqp xqp gqp tailq VSS sky130_fd_pr__nfet_01v8 w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMqn xqn gqn tailq VSS sky130_fd_pr__nfet_01v8 w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMqp xqp gqp tailq VSS sky130_fd_pr__nfet_01v8 w=24 nf=4 l=0.3 ad=6.96 as=6.96 pd=49.16 ps=49.16
+XMqn xqn gqn tailq VSS sky130_fd_pr__nfet_01v8 w=24 nf=4 l=0.3 ad=6.96 as=6.96 pd=49.16 ps=49.16
 XMq1 IFN LOQP xqp VSS sky130_fd_pr__nfet_01v8_lvt w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMq2 IFP LOQN xqp VSS sky130_fd_pr__nfet_01v8_lvt w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMq3 IFP LOQP xqn VSS sky130_fd_pr__nfet_01v8_lvt w=12 nf=2 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -70,13 +70,24 @@ XM2 SP GN TS1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=4.64 as=4.64 pd=32.
 XR1P S1 SP VSS sky130_fd_pr__res_high_po w=1.41 l=18.73 $ 4.6k
 XR1N S1 SN VSS sky130_fd_pr__res_high_po w=1.41 l=18.73
 XR1C VDD S1 VSS sky130_fd_pr__res_high_po w=1.41 l=1.8 $ 0.5k, keeps the second pair's tail saturated at 1.62 V
-XC1 SP SN sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ sets the slow path delay beside the second pair's gates
-XM3 OUTN SP TS2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM4 OUTP SN TS2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XC1 SP SN sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65 $ sets the slow path delay beside the second pair's gates
+
+* SLOW PATH COUPLING
+* The second pair takes the first stage's swing through capacitors and its bias from the
+* stage's own common mode. The first pair's offset and its loads' mismatch then stay off the
+* second pair's gates, where they had set the LO edges and the I/Q gain with them.
+XRCP SP CMS VSS sky130_fd_pr__res_high_po w=0.35 l=98 $ 100k common-mode sense
+XRCN SN CMS VSS sky130_fd_pr__res_high_po w=0.35 l=98
+XCHP SP HP sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF against about 60 fF of gate
+XCHN SN HN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XRHP CMS HP VSS sky130_fd_pr__res_high_po w=0.35 l=98 $ corner near 4 MHz
+XRHN CMS HN VSS sky130_fd_pr__res_high_po w=0.35 l=98
+XM3 OUTN HP TS2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM4 OUTP HN TS2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * SHARED LOAD
-XRLP X OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=2.59 $ 875, sets the swing
-XRLN X OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=2.59
+XRLP X OUTP VSS sky130_fd_pr__res_high_po w=4.23 l=10.12 $ 875, sets the swing, 12 times the first cut's area for its match
+XRLN X OUTN VSS sky130_fd_pr__res_high_po w=4.23 l=10.12
 XRLC VDD X VSS sky130_fd_pr__res_high_po w=1.41 l=1.54 $ 630, sets the common mode
 XCO OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3 $ output pole that blends the two paths
 

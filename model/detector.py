@@ -30,10 +30,10 @@ IF_ROUT = 900
 IF_CM_BELOW_VDD = 0.45
 
 # WAKE-UP TIMING OF THE BLOCK RUN
-# BIAS from 1 ns and OC from 251 ns, shorter than a wake-up's because the nominal cell has no
-# offset for the loop to ring on
-T_OC_END = 600e-9
-T_TRACK = 650e-9
+# wake_seq at 32 MHz: RSTH for the 8 BIAS cycles from 1 ns, OC for 18 of the 20 OC cycles, TRK
+# from the end of OC
+T_OC_END = 813.5e-9
+T_TRACK = 876e-9
 
 # TEST TONES
 # Each tone settles for five LO periods and is read over the next three.

@@ -10,7 +10,7 @@
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Ven en 0 dc {vdd}
-Iib 0 ib dc 10u
+Iib 0 ib dc 40u
 
 * FIRST IF, 100 mV differential on both paths, on the rfmix output common mode and load resistance
 Vip sip 0 dc {vdd-0.45} sin({vdd-0.45} 50m {fif} 0 0 90)

@@ -11,7 +11,7 @@ Vdd vdd 0 {vdd}
 Ven en 0 dc {vdd}
 Iibi 0 ibi dc 40u
 Iibq 0 ibq dc 40u
-Iibif 0 ibif dc 10u
+Iibif 0 ibif dc 40u
 
 * RF 900 MHz, 40 mV differential open circuit
 Vrfp rfsp 0 dc 0 sin(0 20m 900meg)
