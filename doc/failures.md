@@ -440,3 +440,30 @@ The first iq_gain deck started LO1 and the RF tone with the transient and took 1
 its 15 MHz fit moved by 0.2 % with the window's position, because the delay cells' LO2 coupling was
 still settling. LO1 and the tone now start at 250 ns, and the fit runs from 300 to 500 ns, where the
 figure moves by about 0.01 % with the window.
+
+## I/Q gain error in the delay cells' first slow stage
+We split the I/Q gain error of the IF path by device group: runs of the iqpath deck at tt, seeds
+1 to 10, in which only one group kept its mismatch and every other device had it scaled away
+through the kit's `mult` instance parameter, which enters the kit's mismatch terms and nothing
+else (commit 10efcb6). The whole path gave 0.40 % rms. The first slow pair XM1/XM2 alone gave
+0.31 %, the delay cells' output loads 0.088 %, the ifmix tails 0.148 %, the delay cells' bias
+mirrors 0.094 % and the ifmix input pairs 0.066 %. The first slow stage amplifies its pair's offset
+to some 10 mV at SP/SN, and that DC reached the second pair's gates beside the slow path's small
+swing, where it moved the LO2 edges that the ifmix quads turn into gain.
+
+- The second slow pair now takes the first stage's swing through 0.4 pF and its bias from the
+  stage's own common mode through 100 kohm. XM1/XM2 then gave 0.009 %, the bench's nominal
+  figure. The lighter slow node cut the delay slope from 17.9 to 14.8 deg/V, and XC1 went from
+  4.3 to 4.65 um to restore 18.0 deg/V (vdelay at tt).
+- The output loads are 4.23/10.12 um at the same 875 ohm (0.088 to 0.024 %). At 1.41 um wide half of
+  each load was contact head, whose mismatch the kit scales with the width alone.
+- The ifmix tails are 600/3 um at the same current density (0.148 to 0.080 %), fed from a 40 uA
+  IBIF in place of 10 uA. IBIF still settles more slowly than before, within 0.5 mV 1.31 us after
+  EN at ss_cold against 1.08 us (rfwake). The input pairs are 24/0.3 um (0.077 to 0.022 %). The
+  longer pairs also raised the gain at ff, 1.62 V, 105 C from 12.6 to 14.2 dB (mainbias), which
+  narrows the gain spread to 2.5 dB.
+
+The whole IF path went from 0.40 to 0.155 % rms over the same seeds (iqpath, commit b2a6f09). What is
+left there is spread over the ifmix tails (0.079 %), the quads (0.059 %), the delay-cell bias
+mirrors (0.055 % NMOS, 0.039 % PMOS) and smaller groups. The delay range at ff_cold is 8.76 deg
+(`signoff sim signoff/daeweavercal.toml delay --corner ff_cold`, commit b2a6f09).
