@@ -58,8 +58,8 @@ Cwqp lo2dqp 0 30f
 Cwqn lo2dqn 0 30f
 
 * MIXERS
-Xrfi rfp rfn lo1ip lo1in ifip ifin ibrf en vdd 0 rfmix gain_trim=0
-Xrfq rfp rfn lo1qp lo1qn ifqp ifqn ibrf en vdd 0 rfmix gain_trim=0
+Xrfi rfp rfn lo1ip lo1in ifip ifin ibrf vlo vrf pble pstr en vdd 0 rfmix gain_trim=0
+Xrfq rfp rfn lo1qp lo1qn ifqp ifqn ibrf vlo vrf pble pstr en vdd 0 rfmix gain_trim=0
 Xif ifip ifin ifqp ifqn lo2dip lo2din lo2dqp lo2dqn ifp ifn ibif en vdd 0 ifmix
 
 * AUXMIX INPUTS AND WIRING ON THE FIRST IF
@@ -74,7 +74,7 @@ Cnextp ifp 0 2.05p
 Cnextn ifn 0 2.05p
 
 .option method=gear
-.save v(ibrf) v(ibif) v(ifp) v(ifn) i(vdd) v(vdd) v(ifip) v(ifin) v(xrfi.tail) v(xrfi.xp) v(xrfi.xn) v(xrfi.gp) v(xif.taili) v(xif.xip) v(xif.xin) v(xif.gip)
+.save v(ibrf) v(ibif) v(ifp) v(ifn) i(vdd) v(vdd) v(ifip) v(ifin) v(xrfi.tail) v(xrfi.stail) v(xrfi.xp) v(xrfi.xn) v(xrfi.gp) v(xif.taili) v(xif.xip) v(xif.xin) v(xif.gip)
 
 .control
 set num_threads=1
@@ -99,7 +99,7 @@ set quad_vdsat = "$&quad_vdsat"
 * WANTED
 * Every product sits on a 5 MHz grid, so the 200 ns window makes the fit exact.
 tran 10p 300n 100n
-linearize v(ifp) v(ifn) i(vdd) v(vdd) v(ifip) v(ifin) v(xrfi.tail) v(xrfi.xp) v(xrfi.xn) v(xrfi.gp) v(xif.taili) v(xif.xip) v(xif.xin) v(xif.gip)
+linearize v(ifp) v(ifn) i(vdd) v(vdd) v(ifip) v(ifin) v(xrfi.tail) v(xrfi.stail) v(xrfi.xp) v(xrfi.xn) v(xrfi.gp) v(xif.taili) v(xif.xip) v(xif.xin) v(xif.gip)
 let vout = v(ifp) - v(ifn)
 let wt = 2*pi*15e6*time
 let awanted = 2*sqrt(mean(vout*sin(wt))^2 + mean(vout*cos(wt))^2)
@@ -123,8 +123,8 @@ echo "rf_gain_db = $&rf_gain_db"
 * Averages over the window, against the operating point's saturation voltages.
 let rf_cm_v = mean(v(ifip) + v(ifin))/2
 let rf_load_drop_v = mean(v(vdd)) - rf_cm_v
-let rf_tail_v = mean(v(xrfi.tail))
-let rf_pair_vgs_v = mean(v(xrfi.gp)) - rf_tail_v
+let rf_tail_v = mean(v(xrfi.tail) - v(xrfi.stail))
+let rf_pair_vgs_v = mean(v(xrfi.gp) - v(xrfi.tail))
 let rf_quad_vds_v = rf_cm_v - mean(v(xrfi.xp) + v(xrfi.xn))/2
 let rf_tail_margin_v = rf_tail_v - $rf_tail_vdsat
 let rf_quad_margin_v = rf_quad_vds_v - $quad_vdsat

@@ -52,8 +52,8 @@ Cwqp lo2dqp 0 30f
 Cwqn lo2dqn 0 30f
 
 * MIXERS
-Xrfi rfp rfn lo1ip lo1in ifip ifin ibi en vdd 0 rfmix gain_trim=0
-Xrfq rfp rfn lo1qp lo1qn ifqp ifqn ibq en vdd 0 rfmix gain_trim=0
+Xrfi rfp rfn lo1ip lo1in ifip ifin ibi vlo vrf pble pstr en vdd 0 rfmix gain_trim=0
+Xrfq rfp rfn lo1qp lo1qn ifqp ifqn ibq vlo vrf pble pstr en vdd 0 rfmix gain_trim=0
 Xif ifip ifin ifqp ifqn lo2dip lo2din lo2dqp lo2dqn ifp ifn ibif en vdd 0 ifmix
 
 * AUXMIX INPUTS AND WIRING ON THE FIRST IF

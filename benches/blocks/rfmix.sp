@@ -19,14 +19,14 @@ Vlon losn 0 dc 0 pulse(0.8 0 0 60p 60p 440p 1n)
 Rlop losp lop 50
 Rlon losn lon 50
 
-Xmix rfp rfn lop lon outp outn ib en vdd 0 rfmix gain_trim=0
+Xmix rfp rfn lop lon outp outn ib vlo vrf pble pstr en vdd 0 rfmix gain_trim=0
 
 * IFMIX AND AUXMIX INPUTS WITH WIRING
 Cloadp outp 0 100f
 Cloadn outn 0 100f
 
 .option method=gear
-.save v(vdd) v(outp) v(outn) i(vdd) v(xmix.tail) v(xmix.xp) v(xmix.xn) v(xmix.gp) v(xmix.lp)
+.save v(vdd) v(outp) v(outn) i(vdd) v(xmix.tail) v(xmix.stail) v(xmix.xp) v(xmix.xn) v(xmix.gp) v(xmix.lp)
 
 .control
 set num_threads=1
@@ -44,7 +44,7 @@ set quad_vdsat = "$&quad_vdsat"
 * OUTPUT AT 100 MHZ
 * The 100 ns window holds whole periods of every product, so the sin/cos fit is exact.
 tran 5p 150n 50n
-linearize v(vdd) v(outp) v(outn) i(vdd) v(xmix.tail) v(xmix.xp) v(xmix.xn) v(xmix.gp) v(xmix.lp)
+linearize v(vdd) v(outp) v(outn) i(vdd) v(xmix.tail) v(xmix.stail) v(xmix.xp) v(xmix.xn) v(xmix.gp) v(xmix.lp)
 let vout = v(outp) - v(outn)
 let wt = 2*pi*100e6*time
 let amp100 = 2*sqrt(mean(vout*sin(wt))^2 + mean(vout*cos(wt))^2)
@@ -54,10 +54,12 @@ let idd_ma = -1e3*mean(i(vdd))
 let vcm_v = mean(v(outp) + v(outn))/2
 
 * BIAS POINT
-* Averages over the window. The quad source is the input pair's drain.
-let tail_v = mean(v(xmix.tail))
-let pair_vds_v = mean(v(xmix.xp) + v(xmix.xn))/2 - tail_v
-let pair_vgs_v = mean(v(xmix.gp)) - tail_v
+* Averages over the window. The quad source is the input pair's drain, and tail_v is the
+* tail's Vds above its degeneration.
+let pair_source_v = mean(v(xmix.tail))
+let tail_v = pair_source_v - mean(v(xmix.stail))
+let pair_vds_v = mean(v(xmix.xp) + v(xmix.xn))/2 - pair_source_v
+let pair_vgs_v = mean(v(xmix.gp)) - pair_source_v
 let quad_vds_v = vcm_v - mean(v(xmix.xp) + v(xmix.xn))/2
 let load_drop_v = mean(v(vdd)) - vcm_v
 echo "amp100_mv = $&amp100_mv"

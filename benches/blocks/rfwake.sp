@@ -33,8 +33,8 @@ Rlo2qp lo2qp vlo2 50
 Rlo2qn lo2qn vlo2 50
 Vlo2 vlo2 0 {0.72*vdd}
 
-Xrfi rfp rfn lo1ip lo1in ifip ifin ibrf en vdd 0 rfmix gain_trim=0
-Xrfq rfp rfn lo1qp lo1qn ifqp ifqn ibrf en vdd 0 rfmix gain_trim=0
+Xrfi rfp rfn lo1ip lo1in ifip ifin ibrf vlo vrf pble pstr en vdd 0 rfmix gain_trim=0
+Xrfq rfp rfn lo1qp lo1qn ifqp ifqn ibrf vlo vrf pble pstr en vdd 0 rfmix gain_trim=0
 Xif ifip ifin ifqp ifqn lo2ip lo2in lo2qp lo2qn ifp ifn ibif en vdd 0 ifmix
 Cip ifip 0 70f
 Cin ifin 0 70f
