@@ -6,7 +6,9 @@
 xbias IREF ENRX ENCAL ib_rf ib_if ib_di ib_dq ib_aux ib_det VDD VSS bias
 
 * RF MIXERS
-* Both cells take their tail gates from one net, ib_rf.
+* Both cells take their tail gates from one net, ib_rf, and share their gate bias (VLO, VRF)
+* and PMOS reference (PBLE, PSTR) nodes, so the errors of each cell's own bias generators
+* reach both paths alike.
 * A positive iq_gain_err makes the I path's first-IF amplitude larger than the Q path's by
 * that fraction. The load lengths move 1.25 times as much, because the output's own resistance
 * and the loads' capacitance take about a fifth of a length change (irr prints the ratio).
