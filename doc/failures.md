@@ -448,6 +448,15 @@ of gain and moved the trim, so that iq_gain_err = 0.005 gave a ratio of 0.43 % a
 now settle in 0.85 us after EN at ss_cold instead of 0.33 us (rfwake), still ahead of the ifmix tail
 gates at 1.1 us.
 
+## Gain trim short at ss_hot with the wider quad
+With the 40 um quad, iq_gain_err = 0.005 gave a first-IF ratio of 0.455 % at ss_hot against 0.487 %
+before (`signoff sim benches/blocks/blocks.toml rfpair --corner ss_hot --at iq_gain_err=0.005
+--schematic`, commit fc41acb), and 0.468 to 0.526 % at the other locked corners. The quad's drain
+capacitance on the outputs and its smaller Vds at ss_hot take a larger part of a load length change.
+The loads now move by 1.04 of the trim and the bleeds by 0.6 of it instead of 0.45, which gives
+0.507 % at tt, 0.471 % at ss_cold, 0.472 % at ss_hot and 0.532 % at ff_cold. A wider bleed factor
+cut ff_cold but also ss_cold, and the ss_hot figure moves only with the load.
+
 ## I/Q gain error in the delay cells' signal pairs
 Switching mismatch off one group of devices at a time (`benches/blocks/iqpath.sp` at tt, seeds 1 to
 4, schematic) showed the delay cells giving about 0.7 % rms of I/Q gain error at the IF, most of it
