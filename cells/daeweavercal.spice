@@ -10,10 +10,10 @@ xbias IREF ENRX ENCAL ib_rf ib_if ib_di ib_dq ib_aux ib_det VDD VSS bias
 * and PMOS reference (PBLE, PSTR) nodes, so the errors of each cell's own bias generators
 * reach both paths alike.
 * A positive iq_gain_err makes the I path's first-IF amplitude larger than the Q path's by
-* that fraction. The load lengths move 1.25 times as much, because the output's own resistance
-* and the loads' capacitance take about a fifth of a length change (irr prints the ratio).
-xrfi RFP RFN LO1IP LO1IN if1ip if1in ib_rf rf_vlo rf_vrf rf_pble rf_pstr ENRX VDD VSS rfmix gain_trim={iq_gain_err*0.625}
-xrfq RFP RFN LO1QP LO1QN if1qp if1qn ib_rf rf_vlo rf_vrf rf_pble rf_pstr ENRX VDD VSS rfmix gain_trim={-iq_gain_err*0.625}
+* that fraction. The load lengths move about 1.33 times as much, because the output's own resistance
+* and the loads' capacitance take about a quarter of a length change (irr prints the ratio).
+xrfi RFP RFN LO1IP LO1IN if1ip if1in ib_rf rf_vlo rf_vrf rf_pble rf_pstr ENRX VDD VSS rfmix gain_trim={iq_gain_err*0.64}
+xrfq RFP RFN LO1QP LO1QN if1qp if1qn ib_rf rf_vlo rf_vrf rf_pble rf_pstr ENRX VDD VSS rfmix gain_trim={-iq_gain_err*0.64}
 
 * LO2 DELAY CELLS
 * The Q cell takes the control the other way round.

@@ -38,8 +38,8 @@ Rlo1qp slo1qp lo1qp 50
 Rlo1qn slo1qn lo1qn 50
 
 * GAIN TRIM AS THE TOP CELL SETS IT
-Xrfi rfp rfn lo1ip lo1in ifip ifin ibrf vlo vrf pble pstr en vdd 0 rfmix gain_trim={iq_gain_err*0.625}
-Xrfq rfp rfn lo1qp lo1qn ifqp ifqn ibrf vlo vrf pble pstr en vdd 0 rfmix gain_trim={-iq_gain_err*0.625}
+Xrfi rfp rfn lo1ip lo1in ifip ifin ibrf vlo vrf pble pstr en vdd 0 rfmix gain_trim={iq_gain_err*0.64}
+Xrfq rfp rfn lo1qp lo1qn ifqp ifqn ibrf vlo vrf pble pstr en vdd 0 rfmix gain_trim={-iq_gain_err*0.64}
 
 * IFMIX AND AUXMIX INPUTS WITH WIRING
 Cip ifip 0 125f

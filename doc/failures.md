@@ -457,6 +457,14 @@ The loads now move by 1.04 of the trim and the bleeds by 0.6 of it instead of 0.
 0.507 % at tt, 0.471 % at ss_cold, 0.472 % at ss_hot and 0.532 % at ff_cold. A wider bleed factor
 cut ff_cold but also ss_cold, and the ss_hot figure moves only with the load.
 
+## One rfmix load drew the same value on two seeds (checked)
+In op-only copies of the iq_gain and selfcal decks on the third release's rfmix, the Q-path load
+xrfq.xrln drew 1364.37 ohm on seeds 1 and 2 while every other resistor varied. On the present rfmix
+the op of the rfpair deck at tt gives all four load bodies different values on seeds 1 and 2
+(xrfq.xrln 1129.11 and 1128.56 ohm, `signoff sim benches/blocks/blocks.toml rfpair --corner tt
+--samples 2 --schematic`, commit 2830381, with the transient replaced by an op). The third release's
+case was not reproduced, because its rfmix is gone.
+
 ## I/Q gain error in the delay cells' signal pairs
 Switching mismatch off one group of devices at a time (`benches/blocks/iqpath.sp` at tt, seeds 1 to
 4, schematic) showed the delay cells giving about 0.7 % rms of I/Q gain error at the IF, most of it
