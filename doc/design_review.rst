@@ -303,7 +303,8 @@ the plan's own review), against the design as it stands:
 
 The review of the plan for the fourth release (findings G1 to G7), and the work items of that
 release (Q1 to Q8), against the design as it stands. Run F is the whole ``.ci/run`` on a clean
-clone of commit ac0d509 (35.1 minutes on eight cores).
+clone of commit ac0d509 (35.1 minutes on eight cores), and run H the same on commit 4ffe43c, after
+the second round of I/Q gain matching.
 
 .. list-table::
    :header-rows: 1
@@ -321,7 +322,8 @@ clone of commit ac0d509 (35.1 minutes on eight cores).
      - The benches simulate Magic's flat extraction with each transistor's fingers merged into one
        instance with the multiplier m, every capacitance kept (``layout/merge_fingers.py``), and the
        wake-up and the model's transient runs use KLU. The profile is in ``doc/failures.md``.
-     - Run F: 35.1 minutes in all, a wake-up about 13 minutes with every core busy. Before the
+     - Run F: 35.1 minutes in all, a wake-up about 13 minutes with every core busy (run H: 40.5
+       minutes, with the larger cells of the second round of matching). Before the
        design changes the tt wake-up held 52.584 dB against 52.59 dB on Magic's own netlist, and
        stab_det at ss_cold agreed with it to 0.1 deg (``doc/failures.md``). ``ci_time`` stays in
        ``signoff/pending`` for the specification's aim of 30 minutes.
@@ -330,27 +332,31 @@ clone of commit ac0d509 (35.1 minutes on eight cores).
      - serious
      - The rfmix and ifmix tails are biased from a current that rises with temperature and with a
        low sheet resistance (two weak-inversion stages on res_high_po, fed from IREF).
-     - Block bench ``mainbias``: 3.66 dB of gain spread from 12.36 to 16.01 dB over the whole
-       range. Run F: ``wakeup`` and ``wakeup_hot`` 2.75 us everywhere, ``loop_pm`` at least
-       67.6 deg (ss_cold, tau 182 ns); tau is 365 ns at ff, 1.98 V, 105 C against the plan's
-       300 ns (``tau_hot`` in ``signoff/pending``).
+     - Block bench ``mainbias``: 2.9 dB of gain spread from 14.78 to 17.69 dB over the whole
+       range (commit 4ffe43c). Run H: ``wakeup`` and ``wakeup_hot`` 2.75 us everywhere,
+       ``loop_pm`` at least 63.6 deg (ss_cold, tau 149 ns), and tau 242 ns at ff, 1.98 V, 105 C
+       within the plan's 300 ns (365 ns in run F, before the longer ifmix pairs).
    * - G3, Q4
      - At the 2 sigma seed the gain leak and the random gain error leave about 42 dB, and the
        third release held 31.9 dB on seed 1.
      - serious
      - One shared rfmix tail reference with degenerated bleed and string mirrors, ifmix tails of
        300/1.5 um and delay-cell pairs of four times the area, each matched device its own
-       instance. A short bench, ``iq_gain``, prints the I/Q gain error at the IF for each seed.
-     - Run F: ``selfcal_mismatch`` met on all eight seeds (42.81 to 78.84 dB); ``iq_gain_sigma``
-       0.603 % over 30 seeds against 0.10 %, in ``signoff/pending``.
+       instance (0.603 %). Then the delay cells' second slow pair AC-coupled from the first, their
+       output loads, the ifmix tails and the ifmix pairs at 4 to 12 times their area (0.321 %),
+       and the two rfmix cells on shared bias nodes with a degenerated tail of four times the
+       area and a 40 um quad (0.205 %). A short bench, ``iq_gain``, prints the I/Q gain error at
+       the IF for each seed.
+     - Run H: ``selfcal_mismatch`` on all eight seeds; ``iq_gain_sigma`` against 0.10 % over 30
+       seeds, in ``signoff/pending`` with its three attempts as the row's out_of_reach records.
    * - G4
      - The model added a fixed 0.447 deg of offset at every corner, though k_if falls to 1.10 mV
        per degree fast and hot.
      - serious
      - The model refers the offset bench's figure in volts at the detector input (0.447 deg times
        the bench's 1.85 mV per degree) to each corner's own k_if.
-     - Run F: ``hold_irr`` 42.87 dB at ff, 1.98 V, 105 C with 0.496 deg of offset there (k_if
-       1.67 mV per degree).
+     - Run H: ``hold_irr`` 45.52 dB at ff, 1.98 V, 105 C with 0.327 deg of offset there (k_if
+       2.53 mV per degree; run F had 42.87 dB, 0.496 deg and 1.67 mV per degree).
    * - G5, G7
      - The gain loop's speed and the phase-only mode's uncorrected trim offset.
      - moderate
@@ -372,7 +378,7 @@ clone of commit ac0d509 (35.1 minutes on eight cores).
      - moderate
      - ``make mismatch-split`` runs the model's calibration at the eight seeds and splits each
        seed's held residual at its own held control.
-     - ``runs/mismatch_split.csv``, from run F's wake-ups.
+     - ``runs/mismatch_split.csv``, from run H's wake-ups on commit 4ffe43c.
    * - Q6
      - The detmix schematic's tracking CMFB had no loop gain at ff, 1.62 V, 105 C where the drawn
        cell kept 1235.
@@ -385,13 +391,15 @@ clone of commit ac0d509 (35.1 minutes on eight cores).
      - At ss_cold the closed loop holds 7 mV under the model's control.
      - moderate
      - Cause not found. The candidates and the figure that tells each apart are listed in
-       ``doc/failures.md``.
+       ``doc/failures.md``. Run H holds 4.4 mV under the model there, with 2.1 dB more rejection
+       than the model gives.
      - Not covered; ``corners`` in ``signoff/pending``.
    * - Q8
      - The detmix block benches ran the old 12-cycle OC timing.
      - moderate
      - They follow the 88-cycle sequence and drive the LO port at the auxmix output's levels;
        ``loop.sp`` and ``detmix_hold.sp`` are removed, because selfcal and the hold bench do their
-       jobs. Hand runs go through ``signoff sim`` or the Makefile, which write the project's own
-       init lines.
+       jobs. The model's own detmix run ends OC at 813.5 ns and closes TRK at 876 ns as they do.
+       Hand runs go through ``signoff sim`` or the Makefile, which write the project's own init
+       lines.
      - ``make block BENCH=... CORNER=tt`` for each remaining detmix bench.

@@ -2,8 +2,8 @@
 
 import re
 
-# The simulated typical IF wanted tone is 216.5 mV, so k_if = 216.5 mV * pi / 360 = 1.89 mV/deg.
-# The constant stays below it so that the residual is never read low.
+# The simulated typical IF wanted tone is 289 mV, so k_if = 289 mV * pi / 360 = 2.52 mV/deg (the
+# model at tt). The constant stays below it so that the residual is never read low.
 K_IF_MV_PER_DEG = 1.85
 TONE_MV = 1.0  # in-phase test tone, differential amplitude
 

@@ -30,19 +30,16 @@ opens the track switches, powers the calibration paths down and raises READY.
 The figures below are ngspice runs on transistors, with the detection mixer drawn and extracted
 (capacitance only) and the other blocks as schematics with estimated wire loads, or the model's
 figures, which it computes from block runs through the same netlists at the same corner. Every
-figure comes from one run, **F**: the whole `.ci/run` on a clean clone of commit ac0d509, which took
-35.1 minutes (2106 s) on eight cores with the machine to itself. Its macro sign-off failed only on
-two rows of `signoff/pending` under which nothing failed any more (`selfcal_mismatch` and
-`offset_target`, both met), which were then removed. Run **G**, the whole `.ci/run` on a clean clone
-of commit d1d8f04 with that pending list, gave the same figures within 0.01 dB in 40.2 minutes
-(2410 s, with three other runs beside it) and ended with these verdict lines:
+figure comes from one run, **H**: the whole `.ci/run` on a clean clone of commit 4ffe43c, which took
+40.5 minutes (2430 s) on eight cores, with a few block benches running beside it for its first
+minutes. It ended with these verdict lines:
 
 ```
 SIGNOFF OPEN daeweavercal (not signed off): 3 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt
 SIGNOFF PASS detmix: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-The macro is open only on the project's own I/Q gain error row (`iq_gain_sigma`, 0.603 % against
+The macro is open only on the project's own I/Q gain error row (`iq_gain_sigma`, 0.205 % against
 0.10 %), and every locked row and the agreement goal are met, with the three planted faults of its
 configuration caught. Only `SIGNOFF PASS` is signed off. The locked corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 105 C, res and cap high) and
@@ -51,54 +48,52 @@ ff_cold (ff, 1.98 V, -40 C, res and cap low). The hold and wake-up rows add tt a
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | bench | source | run |
 |---|---|---|---|---|---|---|---|---|
-| held rejection after a full wake-up | >= 42 dB | 53.5 dB | 52.0 dB | 53.2 dB | 53.3 dB | selfcal | extracted detmix | F |
-| held rejection after a full wake-up, 8 mismatch seeds at tt, worst and median | >= 42 dB | 42.8 dB, 51.7 dB | | | | selfcal | extracted detmix | F |
-| calibrated rejection at the model-calibrated control | >= 42 dB | 53.0 dB | 52.1 dB | 52.3 dB | 53.9 dB | irr | extracted detmix | F |
-| rejection before calibration (calibration run, plates at the common mode) | | 28.9 dB | 28.9 dB | 28.8 dB | 28.9 dB | irr | extracted detmix | F |
-| conversion gain | >= 6 dB | 15.2 dB | 14.4 dB | 15.8 dB | 15.1 dB | irr | extracted detmix | F |
-| I/Q first-IF amplitude ratio, iq_gain_err = 0.005 | 1.005 +- 0.0005 (own) | 1.0050 | 1.0047 | 1.0048 | 1.0050 | irr | extracted detmix | F |
-| random I/Q gain error at the IF, sigma of 30 seeds | <= 0.10 % (own) | 0.603 % | | | | iq_gain | extracted detmix | F |
-| I/Q correction range at 115 MHz | >= 6 deg | 10.8 deg | 9.5 deg | 9.0 deg | 8.9 deg | delay | extracted detmix | F |
-| residual phase after offset cancellation, \|mean\| + 3 sigma of 30 samples | <= 0.8 deg, 0.35 deg (own) | 0.333 deg | | | | offset | extracted detmix | F |
-| receive-mode power | <= 11 mW | 8.95 mW | | | | power | extracted detmix | F |
-| power-down current | <= 2 uA | 0.013 uA | | | | sleep | extracted detmix | F |
-| auxmix CMFB phase margin (DC loop gain) | >= 45 deg | 68.2 deg (31.7 dB) | 66.6 deg | 72.3 deg | 65.4 deg | stab_aux | schematic | F |
-| detmix CMFB phase margin (DC loop gain) | >= 45 deg | 70.1 deg (65) | 70.4 deg (23) | 71.0 deg (30) | 69.6 deg (66) | stab_det | extracted detmix | F |
-| detmix offset-loop phase margin (DC loop gain) | >= 45 deg | 62.4 deg (892) | 55.8 deg (1067) | 60.1 deg (474) | 62.5 deg (1512) | stab_det | extracted detmix | F |
-| detmix reset-buffer phase margin (DC loop gain) | >= 45 deg | 115.7 deg (27) | 89.7 deg (28) | 110.9 deg (23) | 109.3 deg (31) | stab_det | extracted detmix | F |
-| control ripple peak before TRK opens, at the largest slope | <= 0.10 deg (own) | 0.017 deg | 0.012 deg | 0.011 deg | 0.047 deg | selfcal | extracted detmix | F |
-| model: wake-up, EN to held control within 0.1 deg of final | <= 3 us | 2.75 us | 2.75 us | 2.75 us | 2.75 us | model | model | F |
-| model: wake-up at 105 C | <= 3 us | 2.75 us | (ss_hot) | | 2.75 us | model | model | F |
-| model: calibration loop phase margin (DC loop gain) | >= 45 deg | 73.5 deg (1089) | 67.6 deg (1726) | 70.4 deg (721) | 75.4 deg (1485) | model | model | F |
-| model: loop time constant, settling from TRK closing | | 221 ns, 0.83 us | 182 ns, 0.68 us | 220 ns, 0.83 us | 215 ns, 0.80 us | model | model | F |
-| model: loop time constant and settling at 105 C | | 246 ns, 0.93 us | (ss_hot) | | 365 ns, 1.40 us | model | model | F |
-| model: calibrated rejection | >= 42 dB at tt (stretch) | 53.5 dB | 54.7 dB | 53.6 dB | 54.1 dB | model | model | F |
-| model agreement with irr at tt, \|model - irr\| | <= 2 dB (goal) | 0.46 dB | | | | model, irr | extracted detmix | F |
-| model: rejection with the offset in volts and 3 sigma of noise | | 44.6 dB | 44.1 dB | 44.6 dB | 44.8 dB | model | model | F |
-| model: k_if, image residual per degree | >= 1.85 mV/deg at tt (own) | 2.01 mV/deg | 1.83 mV/deg | 2.16 mV/deg | 1.98 mV/deg | model | model | F |
-| model: rejection after a 1 ms hold at 105 C | >= 40 dB | 43.9 dB | (ss_hot) | 43.3 dB | 42.9 dB | model | model | F |
-| model: hold leakage at 105 C, differential \|mean\| + 3 sigma of 10 seeds, and largest plate | | 10.4 pA, 104 pA | (ss_hot) | 10.2 pA, 102 pA | 5.1 pA, 42 pA | model | model | F |
-| sequencer bench failures | 0 | 0 | | | | seq | logic | F |
-| outputs unknown after reset | 0 | 0 | | | | seq | logic | F |
-| worst slack, slow / fast Liberty, 5 % derate | >= 0 ns | 0.949 ns / 0.163 ns | | | | flow | logic | F |
-| routing, antenna and electrical violations | 0 | 0 | | | | flow | logic | F |
+| held rejection after a full wake-up | >= 42 dB | 54.6 dB | 55.6 dB | 53.5 dB | 55.2 dB | selfcal | extracted detmix | H |
+| held rejection after a full wake-up, 8 mismatch seeds at tt, worst and median | >= 42 dB | 51.5 dB, 56.8 dB | | | | selfcal | extracted detmix | H |
+| calibrated rejection at the model-calibrated control | >= 42 dB | 53.5 dB | 52.4 dB | 52.5 dB | 53.6 dB | irr | extracted detmix | H |
+| rejection before calibration (calibration run, plates at the common mode) | | 28.8 dB | 28.8 dB | 28.8 dB | 28.7 dB | irr | extracted detmix | H |
+| conversion gain | >= 6 dB | 17.2 dB | 16.0 dB | 16.9 dB | 16.8 dB | irr | extracted detmix | H |
+| I/Q first-IF amplitude ratio, iq_gain_err = 0.005 | 1.005 +- 0.0005 (own) | 1.0050 | 1.0047 | 1.0048 | 1.0053 | irr | extracted detmix | H |
+| random I/Q gain error at the IF, sigma of 30 seeds | <= 0.10 % (own) | 0.205 % | | | | iq_gain | extracted detmix | H |
+| I/Q correction range at 115 MHz | >= 6 deg | 10.9 deg | 9.7 deg | 9.1 deg | 8.8 deg | delay | extracted detmix | H |
+| residual phase after offset cancellation, \|mean\| + 3 sigma of 30 samples | <= 0.8 deg, 0.35 deg (own) | 0.333 deg | | | | offset | extracted detmix | H |
+| receive-mode power | <= 11 mW | 9.04 mW | | | | power | extracted detmix | H |
+| power-down current | <= 2 uA | 0.013 uA | | | | sleep | extracted detmix | H |
+| auxmix CMFB phase margin (DC loop gain) | >= 45 deg | 68.2 deg (31.7 dB) | 66.6 deg (33.1 dB) | 72.3 deg (31.0 dB) | 65.4 deg (31.9 dB) | stab_aux | schematic | H |
+| detmix CMFB phase margin (DC loop gain) | >= 45 deg | 70.1 deg (65) | 70.4 deg (23) | 71.0 deg (30) | 69.6 deg (66) | stab_det | extracted detmix | H |
+| detmix offset-loop phase margin (DC loop gain) | >= 45 deg | 62.4 deg (892) | 55.8 deg (1067) | 60.1 deg (474) | 62.5 deg (1512) | stab_det | extracted detmix | H |
+| detmix reset-buffer phase margin (DC loop gain) | >= 45 deg | 115.7 deg (27) | 89.7 deg (28) | 110.9 deg (23) | 109.3 deg (31) | stab_det | extracted detmix | H |
+| control ripple peak before TRK opens, at the largest slope | <= 0.10 deg (own) | 0.020 deg | 0.018 deg | 0.009 deg | 0.050 deg | selfcal | extracted detmix | H |
+| model: wake-up, EN to held control within 0.1 deg of final | <= 3 us | 2.75 us | 2.75 us | 2.75 us | 2.75 us | model | model | H |
+| model: wake-up at 105 C | <= 3 us | 2.75 us | (ss_hot) | | 2.75 us | model | model | H |
+| model: calibration loop phase margin (DC loop gain) | >= 45 deg | 69.7 deg (1374) | 63.6 deg (2117) | 68.8 deg (790) | 72.8 deg (1778) | model | model | H |
+| model: loop time constant, settling from TRK closing | | 175 ns, 0.66 us | 149 ns, 0.56 us | 201 ns, 0.76 us | 180 ns, 0.68 us | model | model | H |
+| model: loop time constant and settling at 105 C | | 204 ns, 0.77 us | (ss_hot) | | 242 ns, 0.92 us | model | model | H |
+| model: calibrated rejection | >= 42 dB at tt (stretch) | 55.1 dB | 53.5 dB | 54.1 dB | 54.9 dB | model | model | H |
+| model agreement with irr at tt, \|model - irr\| | <= 2 dB (goal) | 1.65 dB | | | | model, irr | extracted detmix | H |
+| model: rejection with the offset in volts and 3 sigma of noise | | 46.2 dB | 44.9 dB | 45.4 dB | 46.3 dB | model | model | H |
+| model: k_if, image residual per degree | >= 1.85 mV/deg at tt (own) | 2.52 mV/deg | 2.20 mV/deg | 2.45 mV/deg | 2.42 mV/deg | model | model | H |
+| model: rejection after a 1 ms hold at 105 C | >= 40 dB | 44.9 dB | (ss_hot) | 44.0 dB | 45.5 dB | model | model | H |
+| model: hold leakage at 105 C, differential \|mean\| + 3 sigma of 10 seeds, and largest plate | | 10.2 pA, 104 pA | (ss_hot) | 10.2 pA, 102 pA | 5.1 pA, 42 pA | model | model | H |
+| sequencer bench failures | 0 | 0 | | | | seq | logic | H |
+| outputs unknown after reset | 0 | 0 | | | | seq | logic | H |
+| worst slack, slow / fast Liberty, 5 % derate | >= 0 ns | 0.949 ns / 0.163 ns | | | | flow | logic | H |
+| routing, antenna and electrical violations | 0 | 0 | | | | flow | logic | H |
 
 Every locked row that these runs print is met at every locked corner and at 105 C, and the stretch
-row (48 dB at typical) is met by irr at 53.0 dB and by the model at 53.5 dB. The hold columns for
+row (48 dB at typical) is met by irr at 53.5 dB and by the model at 55.1 dB. The hold columns for
 ss_cold name ss_hot, because ss, 1.62 V at 105 C is that corner itself. The model's 105 C columns
 sit under the process corner whose supply and resistor corner they keep (tt at 1.8 V, ff_cold at
 1.98 V with res and cap low). The sequence holds OC for 20 clock cycles, so READY rises 2.75 us after
-EN at the latest, and the loop settles with 0.35 to 1.07 us of the 1.75 us CAL phase to spare at
-every condition that the rows judge. The least spare is fast and hot, where the gain is lowest
-(13.6 dB, k_if 1.67 mV per degree) and tau is 365 ns, past the plan's 300 ns (`tau_hot` in
-`signoff/pending`).
+EN at the latest, and the loop settles with 0.83 to 1.19 us of the 1.75 us CAL phase to spare at
+every condition that the rows judge. The least spare is fast and hot, where tau is 242 ns, within
+the plan's 300 ns since the longer ifmix pairs raised the gain there to 17.2 dB.
 
 The model refers the offset bench's |mean| + 3 sigma to each corner in volts at the detector input
 (0.447 deg, the larger of the two recorded runs, times the bench's 1.85 mV per degree, 0.83 mV), so
-the offset counts 0.38 to 0.50 deg across the conditions above. Run F's own offset figure is
-0.333 deg, against 0.447 deg in the third release. The cell did not change: the merged extraction
-draws one mismatch sample for each group of fingers where Magic's netlist drew one per finger, so
-the 30 seeds are another sample of the same spread.
+the offset counts 0.31 to 0.38 deg across the conditions above. Run H's own offset figure is
+0.333 deg, the same as run F's (the whole `.ci/run` on a clean clone of commit ac0d509, before the
+second round of I/Q gain matching), because detmix did not change.
 
 ### Model against the transistors
 
@@ -108,16 +103,16 @@ at a random phase of both. The closed-loop wake-up finds its own control, and th
 
 | corner | closed-loop held control | model-calibrated control | closed-loop rejection | irr at the model's control | model rejection |
 |---|---|---|---|---|---|
-| tt | 135.5 mV | 136.8 mV | 53.5 dB | 53.0 dB | 53.5 dB |
-| ss_cold | 96.4 mV | 103.5 mV | 52.0 dB | 52.1 dB | 54.7 dB |
-| ss_hot | 105.0 mV | 109.6 mV | 53.2 dB | 52.3 dB | 53.6 dB |
-| ff_cold | 166.8 mV | 165.6 mV | 53.3 dB | 53.9 dB | 54.1 dB |
+| tt | 135.3 mV | 137.3 mV | 54.6 dB | 53.5 dB | 55.1 dB |
+| ss_cold | 96.4 mV | 100.9 mV | 55.6 dB | 52.4 dB | 53.5 dB |
+| ss_hot | 110.2 mV | 112.8 mV | 53.5 dB | 52.5 dB | 54.1 dB |
+| ff_cold | 171.3 mV | 171.2 mV | 55.2 dB | 53.6 dB | 54.9 dB |
 
-Every figure of this table is run F's (selfcal, irr and model at each corner). The model places the
-control within 1 to 7 mV of where the closed loop holds it, and its rejection lies within 0.46 dB of
-irr at typical (the goal is 2 dB) and within 2.7 dB of the closed loop at every corner. At ss_cold
-the closed loop still holds 7 mV below the model. The cause is not found, and the candidates are
-listed in `doc/failures.md`.
+Every figure of this table is run H's (selfcal, irr and model at each corner). The model places the
+control within 0.1 to 4.4 mV of where the closed loop holds it, and its rejection lies within
+1.65 dB of irr at typical (the goal is 2 dB) and within 2.1 dB of the closed loop at every corner. At
+ss_cold the closed loop still holds 4.4 mV below the model (7 mV in run F). The cause is not found,
+and the candidates are listed in `doc/failures.md`.
 
 ### The model
 
@@ -169,26 +164,43 @@ of the I path alone against that of the Q path alone, with the plates at the con
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| held rejection after the wake-up (dB) | 49.4 | 78.8 | 53.9 | 54.5 | 42.8 | 45.9 | 45.6 | 64.7 |
-| random I/Q gain error at the IF, iq_gain (%) | 0.01 | -0.71 | 0.23 | -0.05 | 0.90 | 0.68 | 0.71 | -1.28 |
-| phase part at the held control (deg) | 0.107 | 0.047 | 0.096 | 0.292 | 0.005 | 0.070 | 0.054 | 0.034 |
-| gain part at the held control (%) | -0.48 | 0.05 | -0.39 | -0.12 | -1.27 | -0.89 | -0.99 | -0.14 |
-| gain share of the residual | 0.87 | 0.25 | 0.85 | 0.05 | 1.00 | 0.98 | 0.99 | 0.84 |
+| held rejection after the wake-up (dB) | 68.0 | 59.8 | 58.8 | 54.2 | 53.7 | 51.5 | 56.7 | 56.9 |
+| random I/Q gain error at the IF, iq_gain (%) | -0.48 | -0.24 | -0.33 | -0.02 | 0.02 | 0.19 | -0.12 | -0.10 |
+| phase part at the held control (deg) | 0.032 | 0.075 | 0.200 | 0.204 | 0.107 | 0.140 | 0.133 | 0.141 |
+| gain part at the held control (%) | 0.00 | -0.21 | -0.13 | -0.36 | -0.43 | -0.53 | -0.28 | -0.36 |
+| gain share of the residual | 0.00 | 0.72 | 0.12 | 0.51 | 0.84 | 0.83 | 0.60 | 0.68 |
 
-The first two lines are run F's (`runs/wakeup_mismatch.csv`, `runs/iq_gain.csv`). The split comes
-from `make mismatch-split` (`runs/mismatch_split.csv`): the model's calibration runs at each seed
-give the residual's phase part t and gain part d as lines in the control, taken at the wake-up's own
-held control, and the rejection that they give lies within 3 dB of the wake-up's below 55 dB. The
-gain part carries most of the residual on every seed under 50 dB. It is not the iq_gain figure plus
-the bench's 0.5 % one for one, because the delay cells' swing also trims the gain with the control,
-which the split takes at the held control and iq_gain at zero.
+The first two lines are run H's (`runs/wakeup_mismatch.csv`, `runs/iq_gain.csv`), from 51.5 to
+68.0 dB with a median of 56.8 dB, where run F held 42.8 to 78.8 dB. The split comes from `make
+mismatch-split` on commit 4ffe43c with run H's wake-ups (`runs/mismatch_split.csv`): the model's
+calibration runs at each seed give the residual's phase part t and gain part d as lines in the
+control, taken at the wake-up's own held control, and the rejection that they give lies within
+2.3 dB of the wake-up's on the three seeds under 55 dB and within 4.2 dB on the others. The gain
+part carries half or more of the residual on every seed under 55 dB. It is not the iq_gain figure
+plus the bench's 0.5 % one for one, because the delay cells' swing also trims the gain with the
+control, which the split takes at the held control and iq_gain at zero.
 
 The third release held 31.9 to 54.1 dB on the same seeds, because its rfmix tails came from two
-bias mirrors into two small references, and seed 1 carried 4.5 % of gain error. The two rfmix now
-share one tail reference, the bleed and gate-bias mirrors are degenerated, the ifmix tails are
-300/1.5 um and the delay cells' signal pairs have four times their area. That took the sigma at
-the IF from 2.38 % to 0.603 % (`iq_gain`, 30 seeds) and the worst wake-up to 42.8 dB. The
-project's 0.10 % is still missed, and the rfmix tail alone carries about 0.2 % (`doc/failures.md`).
+bias mirrors into two small references, and seed 1 carried 4.5 % of gain error. The fourth release
+matched the two paths in three steps, each measured by `iq_gain` over the same 30 seeds:
+
+- one shared rfmix tail reference, degenerated bleed and string mirrors, ifmix tails of 300/1.5 um
+  and delay-cell signal pairs at four times their area took the sigma from 2.38 % to 0.603 % (run F)
+- the delay cells' second slow pair now takes the first stage's swing through capacitors, so the
+  first pair's offset no longer shapes the LO2 edges, and the delay cells' output loads, the ifmix
+  tails (600/3 um from a 40 uA IBIF) and the ifmix input pairs (24/0.3 um) have 4 to 12 times their
+  area, which gave 0.321 % (`signoff sim signoff/daeweavercal.toml iq_gain --corner tt --samples
+  30`, commit b2a6f09)
+- the two rfmix cells share their gate-bias and PMOS reference nodes, and the rfmix tail is 912/2 um
+  with 0.15 V of res_high_po degeneration and the quad 40 um wide, which gave 0.205 % (the same
+  command, commit 2830381), with rfmix alone at 0.059 % (`rfpair`)
+
+The project's 0.10 % is still missed, and the row stands in `signoff/pending` with these three
+attempts. What is left is spread over the ifmix tails, the ifmix quads and the delay cells' bias
+mirrors at 0.04 to 0.08 % each (`doc/failures.md`). Halving each again needs ifmix tail gates of
+several times their area, which IBIF charges at wake-up, or tail degeneration that the 0.06 to 0.08 V
+of tail margin at ss_cold and at ff, 1.62 V, 105 C does not leave. The gain calibration planned for
+the next release corrects this error in the loop instead.
 
 ### Crossed corners
 
@@ -196,9 +208,10 @@ project's 0.10 % is still missed, and the rfmix tail alone carries about 0.2 % (
 1.62 V, 105 C; and ff, 1.98 V, -40 C with res and cap high. `runs/crossed.csv` still holds the third
 release's run (a clean clone of 57e51ef), where every locked row that those benches print was met.
 It was not run again on the fourth release's rfmix, bias, ifmix and vdelay. Their own block
-bench `mainbias` covers the gain over the whole range instead: from 12.36 dB at ff, 1.62 V, 105 C
-to 16.01 dB at ss_hot, a spread of 3.66 dB (schematic, commit 35ecab3), where the third release
-spread 9.3 dB from 9.1 to 18.4 dB. The detmix schematic now carries the drawn finger widths, which
+bench `mainbias` covers the gain over the whole range instead: from 14.78 dB at ss, 1.98 V, -40 C
+to 17.69 dB at tt, 105 C, a spread of 2.9 dB over the four locked corners, tt and ff_cold at 105 C,
+ff, 1.62 V, 105 C and ss, 1.98 V, -40 C (schematic, commit 4ffe43c), where the third release spread
+9.3 dB from 9.1 to 18.4 dB. The detmix schematic now carries the drawn finger widths, which
 explains the tracking CMFB that the schematic lost at ff, 1.62 V, 105 C (`doc/failures.md`).
 
 ### Detection mixer layout
@@ -214,7 +227,7 @@ arrays inside rings of shorted dummies. A VSS shield runs between every two chan
 switch drives beside one side of the chopped nodes put 0.28 deg of offset into the first drawing,
 and VCP and VCN run side by side between two of them, because a hold net beside a node that floats
 in hold picked up 50 pA more than its twin. `signoff run signoff/detmix.toml` (kind analog), as
-run F ran it, gave SIGNOFF PASS:
+run H ran it, gave SIGNOFF PASS:
 
 | item | result |
 |---|---|
@@ -222,8 +235,8 @@ run F ran it, gave SIGNOFF PASS:
 | LVS | 150 devices and 13 ports matched |
 | area | 91,353 um2 (625.4 x 145.9 um) |
 | extracted wiring capacitance | 5850 fF |
-| differential hold leakage, \|mean\| + 3 sigma of 30 samples at ff, 1.98 V, 105 C | 4.87 pA (limit 27.2 pA) |
-| larger plate's leakage, 30 samples at ff, 1.98 V, 105 C | 4.1 to 41.9 pA (limit 314 pA) |
+| differential hold leakage, \|mean\| + 3 sigma of 30 samples at ff, 1.98 V, 105 C | 4.80 pA (limit 27.2 pA) |
+| larger plate's leakage, 30 samples at ff, 1.98 V, 105 C | 4.3 to 41.9 pA (limit 314 pA) |
 | planted fault: one CH plate unconnected | caught by LVS |
 
 The differential limit is 0.46 deg of droop in 1 ms at the largest delay slope (53 deg/V) on the
@@ -239,9 +252,10 @@ finger width apart.
 ### Bench details
 
 The top cell's `iq_gain_err` moves the I-path rfmix load lengths up and the Q-path ones down by
-1.25 times half of it each and widens the bleeds with the loads, so that the first-IF amplitude
-ratio is 1 + iq_gain_err at every corner, which irr prints. The bias cell feeds both rfmix tails from one output (IBRF, 80 uA at tt) and the
-ifmix tails from IBIF. Both currents come from two weak-inversion stages on res_high_po driven from
+1.33 times half of it each and widens the bleeds by 0.6 of the load change, so that the first-IF
+amplitude ratio is 1 + iq_gain_err at every corner, which irr prints. The bias cell feeds both rfmix
+tails from one output (IBRF, 80 uA at tt) and the ifmix tails from IBIF (40 uA at tt). Both
+currents come from two weak-inversion stages on res_high_po driven from
 IREF, so they rise with temperature and with a low sheet resistance and hold gm times the load
 nearly flat, and every other output is a plain mirror of IREF. The detmix control reference is 8/13
 of VDD. The delay bench holds the plates at the pairs
@@ -263,7 +277,7 @@ make wakeup     # one closed-loop wake-up on transistors at typical, recorded in
 make test       # the measurement, model and logic tests
 ```
 
-`make signoff` runs the whole sign-off of the macro (about 35 minutes on eight cores, run F's
+`make signoff` runs the whole sign-off of the macro (about 40 minutes on eight cores, run H's
 `.ci/run` in all), `signoff run signoff/detmix.toml` that of the drawn detmix (after `make layout`),
 and `make bench BENCH=model CORNER=ss_cold` runs one sign-off bench at one corner. `make flow` puts
 the sequencer through the stock flow into `build/flow`. Block benches used while designing are in

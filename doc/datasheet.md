@@ -63,68 +63,70 @@ the bias draw current, and the control stays on CH until the next wake-up.
 
 ## Results
 
-Every figure below comes from run **F**, the whole `.ci/run` on a clean clone of commit ac0d509.
-Run G, the same on commit d1d8f04, whose pending list no longer held the two rows that run F found
-met, gave the same figures within 0.01 dB, a macro sign-off of `SIGNOFF OPEN` (open only on the project's own
-I/Q gain error target) and a detmix sign-off of `SIGNOFF PASS`. Transistor runs take every block's
-schematic with estimated wire loads, except detmix, which is drawn and extracted (capacitance
-only). The model computes its figures from block runs at the same corner through the same
-netlists.
+Every figure below comes from run **H**, the whole `.ci/run` on a clean clone of commit 4ffe43c,
+which ended with a macro sign-off of `SIGNOFF OPEN` (open only on the project's own I/Q gain error
+target) and a detmix sign-off of `SIGNOFF PASS`. Transistor runs take every block's schematic with
+estimated wire loads, except detmix, which is drawn and extracted (capacitance only). The model
+computes its figures from block runs at the same corner through the same netlists.
 
 | parameter | limit | tt | ss_cold | ss_hot | ff_cold | source | run |
 |---|---|---|---|---|---|---|---|
-| held rejection after a full wake-up | >= 42 dB | 53.5 dB | 52.0 dB | 53.2 dB | 53.3 dB | extracted detmix | F |
-| held rejection after a full wake-up, 8 mismatch seeds at tt, worst and median | >= 42 dB | 42.8 dB, 51.7 dB | | | | extracted detmix | F |
-| calibrated rejection, plates at the model-calibrated control | >= 42 dB (48 dB stretch at tt) | 53.0 dB | 52.1 dB | 52.3 dB | 53.9 dB | extracted detmix | F |
-| rejection before calibration | | 28.9 dB | 28.9 dB | 28.8 dB | 28.9 dB | extracted detmix | F |
-| conversion gain into the IF load | >= 6 dB | 15.2 dB | 14.4 dB | 15.8 dB | 15.1 dB | extracted detmix | F |
-| conversion gain at 105 C | | 15.9 dB | (ss_hot) | | 13.6 dB | model | F |
-| I/Q first-IF amplitude ratio (bench's 0.5 % error) | 1.005 +- 0.0005 | 1.0050 | 1.0047 | 1.0048 | 1.0050 | extracted detmix | F |
-| random I/Q gain error at the IF, sigma of 30 seeds | <= 0.10 % (own) | 0.603 % | | | | extracted detmix | F |
-| I/Q correction range at 115 MHz | >= 6 deg | 10.8 deg | 9.5 deg | 9.0 deg | 8.9 deg | extracted detmix | F |
-| residual phase after offset cancellation, \|mean\| + 3 sigma of 30 samples | <= 0.8 deg (0.35 deg own) | 0.333 deg | | | | extracted detmix | F |
-| receive-mode power | <= 11 mW | 8.95 mW | | | | extracted detmix | F |
-| power-down current | <= 2 uA | 0.013 uA | | | | extracted detmix | F |
-| auxmix CMFB phase margin | >= 45 deg | 68.2 deg | 66.6 deg | 72.3 deg | 65.4 deg | schematic | F |
-| detmix CMFB phase margin | >= 45 deg | 70.1 deg | 70.4 deg | 71.0 deg | 69.6 deg | extracted detmix | F |
-| detmix offset-loop phase margin | >= 45 deg | 62.4 deg | 55.8 deg | 60.1 deg | 62.5 deg | extracted detmix | F |
-| detmix reset-buffer phase margin | >= 45 deg | 115.7 deg | 89.7 deg | 110.9 deg | 109.3 deg | extracted detmix | F |
-| control ripple peak before TRK opens | <= 0.10 deg (own) | 0.017 deg | 0.012 deg | 0.011 deg | 0.047 deg | extracted detmix | F |
-| wake-up, EN to held control within 0.1 deg of final | <= 3 us | 2.75 us | 2.75 us | 2.75 us | 2.75 us | model | F |
-| wake-up at 105 C | <= 3 us | 2.75 us | (ss_hot) | | 2.75 us | model | F |
-| calibration loop phase margin (DC loop gain) | >= 45 deg | 73.5 deg (1089) | 67.6 deg (1726) | 70.4 deg (721) | 75.4 deg (1485) | model | F |
-| loop time constant, settling from TRK closing | | 221 ns, 0.83 us | 182 ns, 0.68 us | 220 ns, 0.83 us | 215 ns, 0.80 us | model | F |
-| loop time constant and settling at 105 C | | 246 ns, 0.93 us | (ss_hot) | | 365 ns, 1.40 us | model | F |
-| calibrated rejection | >= 42 dB at tt (stretch) | 53.5 dB | 54.7 dB | 53.6 dB | 54.1 dB | model | F |
-| model agreement with irr at tt, \|model - irr\| | <= 2 dB (goal) | 0.46 dB | | | | model and extracted detmix | F |
-| rejection with the offset in volts and 3 sigma of noise | | 44.6 dB | 44.1 dB | 44.6 dB | 44.8 dB | model | F |
-| k_if, image residual per degree | >= 1.85 mV/deg at tt (own) | 2.01 mV/deg | 1.83 mV/deg | 2.16 mV/deg | 1.98 mV/deg | model | F |
-| rejection after a 1 ms hold at 105 C | >= 40 dB | 43.9 dB | (ss_hot) | 43.3 dB | 42.9 dB | model | F |
-| hold leakage at 105 C, differential \|mean\| + 3 sigma of 10 seeds, and largest plate | | 10.4 pA, 104 pA | (ss_hot) | 10.2 pA, 102 pA | 5.1 pA, 42 pA | model | F |
-| sequencer bench failures | 0 | 0 | | | | logic | F |
-| outputs unknown after reset | 0 | 0 | | | | logic | F |
-| worst slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.949 ns, 0.163 ns | | | | logic | F |
-| flow violations | 0 | 0 | | | | logic | F |
+| held rejection after a full wake-up | >= 42 dB | 54.6 dB | 55.6 dB | 53.5 dB | 55.2 dB | extracted detmix | H |
+| held rejection after a full wake-up, 8 mismatch seeds at tt, worst and median | >= 42 dB | 51.5 dB, 56.8 dB | | | | extracted detmix | H |
+| calibrated rejection, plates at the model-calibrated control | >= 42 dB (48 dB stretch at tt) | 53.5 dB | 52.4 dB | 52.5 dB | 53.6 dB | extracted detmix | H |
+| rejection before calibration | | 28.8 dB | 28.8 dB | 28.8 dB | 28.7 dB | extracted detmix | H |
+| conversion gain into the IF load | >= 6 dB | 17.2 dB | 16.0 dB | 16.9 dB | 16.8 dB | extracted detmix | H |
+| conversion gain at 105 C | | 17.6 dB | (ss_hot) | | 17.2 dB | model | H |
+| I/Q first-IF amplitude ratio (bench's 0.5 % error) | 1.005 +- 0.0005 | 1.0050 | 1.0047 | 1.0048 | 1.0053 | extracted detmix | H |
+| random I/Q gain error at the IF, sigma of 30 seeds | <= 0.10 % (own) | 0.205 % | | | | extracted detmix | H |
+| I/Q correction range at 115 MHz | >= 6 deg | 10.9 deg | 9.7 deg | 9.1 deg | 8.8 deg | extracted detmix | H |
+| residual phase after offset cancellation, \|mean\| + 3 sigma of 30 samples | <= 0.8 deg (0.35 deg own) | 0.333 deg | | | | extracted detmix | H |
+| receive-mode power | <= 11 mW | 9.04 mW | | | | extracted detmix | H |
+| power-down current | <= 2 uA | 0.013 uA | | | | extracted detmix | H |
+| auxmix CMFB phase margin | >= 45 deg | 68.2 deg | 66.6 deg | 72.3 deg | 65.4 deg | schematic | H |
+| detmix CMFB phase margin | >= 45 deg | 70.1 deg | 70.4 deg | 71.0 deg | 69.6 deg | extracted detmix | H |
+| detmix offset-loop phase margin | >= 45 deg | 62.4 deg | 55.8 deg | 60.1 deg | 62.5 deg | extracted detmix | H |
+| detmix reset-buffer phase margin | >= 45 deg | 115.7 deg | 89.7 deg | 110.9 deg | 109.3 deg | extracted detmix | H |
+| control ripple peak before TRK opens | <= 0.10 deg (own) | 0.020 deg | 0.018 deg | 0.009 deg | 0.050 deg | extracted detmix | H |
+| wake-up, EN to held control within 0.1 deg of final | <= 3 us | 2.75 us | 2.75 us | 2.75 us | 2.75 us | model | H |
+| wake-up at 105 C | <= 3 us | 2.75 us | (ss_hot) | | 2.75 us | model | H |
+| calibration loop phase margin (DC loop gain) | >= 45 deg | 69.7 deg (1374) | 63.6 deg (2117) | 68.8 deg (790) | 72.8 deg (1778) | model | H |
+| loop time constant, settling from TRK closing | | 175 ns, 0.66 us | 149 ns, 0.56 us | 201 ns, 0.76 us | 180 ns, 0.68 us | model | H |
+| loop time constant and settling at 105 C | | 204 ns, 0.77 us | (ss_hot) | | 242 ns, 0.92 us | model | H |
+| calibrated rejection | >= 42 dB at tt (stretch) | 55.1 dB | 53.5 dB | 54.1 dB | 54.9 dB | model | H |
+| model agreement with irr at tt, \|model - irr\| | <= 2 dB (goal) | 1.65 dB | | | | model and extracted detmix | H |
+| rejection with the offset in volts and 3 sigma of noise | | 46.2 dB | 44.9 dB | 45.4 dB | 46.3 dB | model | H |
+| k_if, image residual per degree | >= 1.85 mV/deg at tt (own) | 2.52 mV/deg | 2.20 mV/deg | 2.45 mV/deg | 2.42 mV/deg | model | H |
+| rejection after a 1 ms hold at 105 C | >= 40 dB | 44.9 dB | (ss_hot) | 44.0 dB | 45.5 dB | model | H |
+| hold leakage at 105 C, differential \|mean\| + 3 sigma of 10 seeds, and largest plate | | 10.2 pA, 104 pA | (ss_hot) | 10.2 pA, 102 pA | 5.1 pA, 42 pA | model | H |
+| sequencer bench failures | 0 | 0 | | | | logic | H |
+| outputs unknown after reset | 0 | 0 | | | | logic | H |
+| worst slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.949 ns, 0.163 ns | | | | logic | H |
+| flow violations | 0 | 0 | | | | logic | H |
 
 The 105 C figures sit under the process corner whose supply and resistor corner they keep (tt at
 1.8 V, ff_cold at 1.98 V with res and cap low), and ss, 1.62 V at 105 C is ss_hot itself. The
-model's wake-up is READY's latest time, 2.75 us, at every condition, and the loop settles with 0.35
-to 1.07 us of CAL to spare, the least at ff, 1.98 V, 105 C, where the gain is lowest. The tail bias
-tracks the load resistor and temperature, which holds the gain within 2.4 dB over these
-conditions. The offset counts 0.38 to 0.50 deg in the model's figures, because it is a voltage at
-the detector input (0.83 mV) divided by each corner's k_if.
+model's wake-up is READY's latest time, 2.75 us, at every condition, and the loop settles with 0.83
+to 1.19 us of CAL to spare, the least at ff, 1.98 V, 105 C. The tail bias tracks the load resistor
+and temperature, which holds the model's gain within 1.6 dB over these conditions. The offset
+counts 0.31 to 0.38 deg in the model's figures, because it is a voltage at the detector input
+(0.83 mV) divided by each corner's k_if.
 
-The model places the held control within 1 to 7 mV of where the closed-loop wake-up holds it (135,
-96, 105 and 167 mV against 137, 103, 110 and 166 mV), and its rejection lies within 0.46 dB of irr
-at typical. Its noise figure (0.06 to 0.08 deg rms) is an estimate from `.noise` with the
+The random I/Q gain error is the project's own target of 0.10 % sigma and is missed at 0.205 %,
+after three recorded rounds of matching (2.38, 0.603, 0.321 and 0.205 %). The calibration loop does
+not correct it, and the eight mismatch wake-ups still hold 51.5 dB or more.
+
+The model places the held control within 0.1 to 4.4 mV of where the closed-loop wake-up holds it
+(135, 96, 110 and 171 mV against 137, 101, 113 and 171 mV), and its rejection lies within 1.65 dB of
+irr at typical. Its noise figure (0.05 to 0.07 deg rms) is an estimate from `.noise` with the
 detector's LO static, which reads high.
 
 ### Drawn detection mixer
 
-`signoff run signoff/detmix.toml` (run F) gave SIGNOFF PASS: no DRC violation under the KLayout deck
+`signoff run signoff/detmix.toml` (run H) gave SIGNOFF PASS: no DRC violation under the KLayout deck
 and Magic's full rules, an LVS match of 150 devices and 13 ports, 91,353 um2 (625.4 x 145.9 um) and
 5850 fF of extracted wiring. At ff, 1.98 V, 105 C over 30 mismatch samples the hold plates leak
-4.87 pA differentially (|mean| + 3 sigma, limit 27.2 pA) and at most 41.9 pA on one plate (limit
+4.80 pA differentially (|mean| + 3 sigma, limit 27.2 pA) and at most 41.9 pA on one plate (limit
 314 pA). Every bench simulates Magic's flat extraction with each transistor's fingers merged into
 one instance with the multiplier m, which keeps the extraction's figures and takes a wake-up from 31
 to about 13 minutes.
@@ -135,32 +137,33 @@ Every curve below is drawn by `doc/plots.py` and says so in its own corner.
 
 ![control through a wake-up](wakeup_control.png)
 
-Differential control through one closed-loop wake-up at each locked corner (selfcal, run F). TRK
+Differential control through one closed-loop wake-up at each locked corner (selfcal, run H). TRK
 closes at 0.98 us, after BIAS and OC, and opens at 2.73 us. The loop settles within about 0.6 us at
 every corner, and at ss_cold the control overshoots to about 100 mV before it settles at 96 mV.
 
 ![IF spectrum before and after calibration](if_spectrum.png)
 
 IF tones at typical with the 1100.2 MHz image at the input, each fitted at its known frequency
-(run F). Before calibration (the calibration run with both plates at the common mode) the image
-leaves 8.27 mV at 14.8 MHz, 28.9 dB under the 230.8 mV wanted tone. Held at the model-calibrated
-control (irr's image run) it leaves 0.515 mV, 53.0 dB under. The tone near 215 MHz is the sum
+(run H). Before calibration (the calibration run with both plates at the common mode) the image
+leaves 10.57 mV at 14.8 MHz, 28.8 dB under the 289.5 mV wanted tone. Held at the model-calibrated
+control (irr's image run) it leaves 0.614 mV, 53.5 dB under. The tone near 215 MHz is the sum
 product, far outside the IF band.
 
 ![droop over a 1 ms hold](hold_droop.png)
 
 Plate droop over a 1 ms hold at 105 C and the worst phase error that it leaves, at the conditions
-that the hold rows judge (model, run F, leakage from the extracted hold deck on ten mismatch
-seeds). The differential droop stays under 2.8 mV (at most 0.11 deg) and the common mode falls 12 to
-27 mV. The worst phase error starts at 0.60 to 0.74 deg, because it carries the 3 sigma detection
-offset and noise, and the rejection at the end of the hold is 42.9 to 43.9 dB against the 40 dB
+that the hold rows judge (model, run H, leakage from the extracted hold deck on ten mismatch
+seeds). The differential droop stays under 2.7 mV (at most 0.11 deg) and the common mode falls 12 to
+27 mV. The worst phase error starts at 0.52 to 0.58 deg, because it carries the 3 sigma detection
+offset and noise, and the rejection at the end of the hold is 44.0 to 45.5 dB against the 40 dB
 row.
 
 ![rejection against phase error](irr_vs_phase.png)
 
 Rejection at typical with the plates held at eight controls, against the I/Q phase error at the IF
 mixer quad gates, beside 4/(theta² + delta²) for the bench's 0.50 % first-IF gain ratio
-(`make curves` on commit d1d8f04, `runs/irr_sweep.csv`, every block as its schematic). The best
+(`make curves` on commit d1d8f04, before the second round of I/Q gain matching changed the delay
+cells and the mixers, `runs/irr_sweep.csv`, every block as its schematic). The best
 point, 52.0 dB, lies about 1 deg from quadrature at the quad gates, because the delay cells' swing
 and the rest of the path add their own phase and gain error, which is why the model calibrates
 against the image residual itself.
@@ -168,19 +171,20 @@ against the image residual itself.
 ![delay correction against control](delay_vs_control.png)
 
 I/Q phase correction of the delay pair at 115 MHz against the held control at each corner, over
-the reach that detmix can hold (`make curves` on commit d1d8f04, `runs/delay_sweep.csv`, detmix
-extracted).
+the reach that detmix can hold (`make curves` on commit d1d8f04, before the second round of I/Q
+gain matching, `runs/delay_sweep.csv`, detmix extracted). Run H's delay bench gives 8.8 to 10.9 deg
+of range on the present cells.
 
 ![residual phase over mismatch seeds](residual_phase.png)
 
 Residual phase after offset cancellation on the extracted detmix over 30 mismatch samples at
-typical (the offset bench in run F), with |mean| + 3 sigma of 0.333 deg.
+typical (the offset bench in run H), with |mean| + 3 sigma of 0.333 deg.
 
 ![mismatch wake-ups](mismatch_wakeups.png)
 
 Held rejection of the closed-loop wake-up at typical on the sign-off's eight mismatch seeds of the
-whole macro with the drawn detmix (run F, `runs/wakeup_mismatch.csv`), from 42.8 to 78.8 dB. The gain
-part of the residual at the held control carries most of it on every seed under 50 dB
+whole macro with the drawn detmix (run H, `runs/wakeup_mismatch.csv`), from 51.5 to 68.0 dB. The gain
+part of the residual at the held control carries half or more of it on every seed under 55 dB
 (`runs/mismatch_split.csv`).
 
 ![detmix layout](detmix_layout.png)
@@ -195,7 +199,8 @@ The drawn detection mixer (`layout/detmix.tcl`, `make layout`).
 - Noise is an estimate from `.noise` with the detector's LO static, which reads high. No transient
   noise was run.
 - The crossed corners ran each block's shortest bench, not the closed-loop wake-up, and were not run
-  again on the fourth release's rfmix, bias, ifmix and vdelay.
+  again on the fourth release's rfmix, bias, ifmix and vdelay. The block bench mainbias gives the
+  gain from 14.78 to 17.69 dB over the whole range instead (commit 4ffe43c).
 - Only detmix is drawn. The other blocks are schematics with estimated wire loads.
 - The sequencer's routed netlist was not simulated at gate level, and the flow's GDS had no
   separate DRC or LVS.

@@ -282,7 +282,7 @@ baseband, where in the chopped detector it sits at 14.8 MHz and above, so the es
 pessimistic. Its 3 sigma (0.21 deg at tt, `signoff sim signoff/daeweavercal.toml model` on commit
 6af4cbf) is counted in the corner-plus-mismatch rejection and in the hold figure as it is.
 
-## Wake-up past 3 us at ff, 1.98 V, 105 C (open)
+## Wake-up past 3 us at ff, 1.98 V, 105 C (mended)
 The model's run at ff, 1.98 V, 105 C, which the hold row adds to the fast corner, gives a wake-up
 of 3.14 us (`signoff sim signoff/daeweavercal.toml model --corner ff_cold` on commit 6af4cbf). The
 conversion gain there is near 10 dB (k_if 1.10 mV per degree against 2.00 at ff, -40 C), so the
@@ -291,6 +291,11 @@ loop's time constant grows to 557 ns and it needs 2.14 us to settle within 0.1 d
 locked corners only, and the wake-up row is judged there. Not mended yet: the rfmix gain at high
 supply and temperature, or a longer CAL phase inside the 0.25 us left of the 3 us, are the next
 things to try.
+
+The tail bias that tracks the load resistor (below) brought the wake-up there to 2.75 us with tau at
+365 ns, and the longer ifmix input pairs of the second round of I/Q gain matching raised the gain
+there to 17.2 dB, which gives tau 242 ns, within the plan's 300 ns, and the same 2.75 us (model in
+.ci/run on a clean clone of commit 4ffe43c).
 
 ## Sign-off past CI's time with every core shared many times over
 The first whole sign-off of the third release ran past CI's two hours: the closed-loop wake-up at
@@ -364,7 +369,10 @@ small-signal run holds them at the offset loop's operating point, which is not m
 
 ## Closed loop holds 7 mV under the model at ss_cold (open)
 At ss_cold the wake-up holds its control 7 mV under the model's calibrated control and about 1 dB
-lower in rejection. The cause is not found. These candidates were listed by reading the model
+lower in rejection. The cause is not found. After the second round of I/Q gain matching, and with
+the model's detmix run on the sequencer's OC and TRK timing, the gap is 4.4 mV (96.4 against
+100.9 mV) and the closed loop's rejection is 2.1 dB above the model's (55.6 against 53.5 dB, .ci/run
+on a clean clone of commit 4ffe43c), which none of the changes was meant to move. These candidates were listed by reading the model
 (`model/`) and the block runs it uses, each with the figure that would tell it apart, and none was
 run yet:
 
