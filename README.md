@@ -39,6 +39,10 @@ SIGNOFF OPEN daeweavercal (not signed off): 3 passed; open: spec; not applicable
 SIGNOFF PASS detmix: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
+Run I, the same on commit c160a3a, where only documents and records had changed, took 40.7 minutes
+(2440 s) with the machine to itself and gave the same verdict lines and every figure within 0.03 dB
+of run H's.
+
 The macro is open only on the project's own I/Q gain error row (`iq_gain_sigma`, 0.205 % against
 0.10 %), and every locked row and the agreement goal are met, with the three planted faults of its
 configuration caught. Only `SIGNOFF PASS` is signed off. The locked corners are tt (1.8 V, 27 C),

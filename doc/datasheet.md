@@ -65,7 +65,8 @@ the bias draw current, and the control stays on CH until the next wake-up.
 
 Every figure below comes from run **H**, the whole `.ci/run` on a clean clone of commit 4ffe43c,
 which ended with a macro sign-off of `SIGNOFF OPEN` (open only on the project's own I/Q gain error
-target) and a detmix sign-off of `SIGNOFF PASS`. Transistor runs take every block's schematic with
+target) and a detmix sign-off of `SIGNOFF PASS`. Run I, the same on commit c160a3a, gave every figure
+within 0.03 dB of run H's. Transistor runs take every block's schematic with
 estimated wire loads, except detmix, which is drawn and extracted (capacitance only). The model
 computes its figures from block runs at the same corner through the same netlists.
 
