@@ -399,7 +399,9 @@ the second round of I/Q gain matching.
      - moderate
      - They follow the 88-cycle sequence and drive the LO port at the auxmix output's levels;
        ``loop.sp`` and ``detmix_hold.sp`` are removed, because selfcal and the hold bench do their
-       jobs. The model's own detmix run ends OC at 813.5 ns and closes TRK at 876 ns as they do.
+       jobs. The model's own detmix run takes its OC and TRK edges from the sequencer's phase
+       lengths (OC ends at 813.5 ns and TRK closes at 876 ns), a test holds them to the RTL's
+       outputs in Icarus, and another holds the offset bench to the same edges.
        Hand runs go through ``signoff sim`` or the Makefile, which write the project's own init
        lines.
      - ``make block BENCH=... CORNER=tt`` for each remaining detmix bench.

@@ -10,7 +10,6 @@ from measure.offset import K_IF_MV_PER_DEG
 from model import detector, hold, loop, macro, spice
 from model.calibrate import calibrated
 
-CLOCK_HZ = 32e6
 SETTLE_BAND_DEG = 0.1
 HOT_TEMP = 105
 
@@ -59,7 +58,7 @@ def main():
 
         # wake-up
         theta_null, _ = errors(cal["null"])
-        close, open_, ready = loop.sequence_times(phases, CLOCK_HZ)
+        close, open_, ready = loop.sequence_times(phases, loop.CLOCK_HZ)
         settle = None
         if cal["tau"] is not None:
             settle = loop.settling(cal["tau"], math.degrees(theta_start), math.degrees(theta_balance),

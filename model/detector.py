@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import tonefit
-from model import spice
+from model import loop, spice
 
 sys.path.insert(0, str(spice.ROOT / "benches"))
 import stab_det  # noqa: E402
@@ -30,10 +30,7 @@ IF_ROUT = 900
 IF_CM_BELOW_VDD = 0.45
 
 # WAKE-UP TIMING OF THE BLOCK RUN
-# wake_seq at 32 MHz: RSTH for the 8 BIAS cycles from 1 ns, OC for 18 of the 20 OC cycles, TRK
-# from the end of OC
-T_OC_END = 813.5e-9
-T_TRACK = 876e-9
+T_RESET = 1e-9
 
 # TEST TONES
 # Each tone settles for five LO periods and is read over the next three.
@@ -41,7 +38,7 @@ TONE_AMPLITUDE = 2e-3
 SUM_AMPLITUDE = 20e-3
 SETTLE_PERIODS = 5
 READ_PERIODS = 3
-BASE_START = T_TRACK + 150e-9
+BASE_AFTER_TRACK = 150e-9
 
 # HOLD
 HOLD_WINDOW = (1.3e-6, 21.3e-6)
@@ -52,11 +49,23 @@ class DetectorError(RuntimeError):
     pass
 
 
+def block_timing():
+    """RSTH, OC and TRK edges of the block run, from the sequencer's own phase lengths."""
+    try:
+        rtl = (spice.ROOT / "rtl" / "wake_seq.sv").read_text()
+        phases = loop.sequence(rtl)
+    except (OSError, loop.LoopError) as error:
+        raise DetectorError(f"the sequencer's timing can't be read: {error}") from error
+    reset_end, offset_end, track = loop.block_phases(phases, loop.CLOCK_HZ, T_RESET)
+    return {"reset_end": reset_end, "offset_end": offset_end, "track": track}
+
+
 def _schedule():
     """Start and read window of the baseline and of each test tone, on whole LO periods."""
     read = READ_PERIODS * PERIOD
     segment = (SETTLE_PERIODS + READ_PERIODS) * PERIOD
-    base = (BASE_START, BASE_START + read)
+    base_start = block_timing()["track"] + BASE_AFTER_TRACK
+    base = (base_start, base_start + read)
     starts = [base[1] + 10e-9 + index * segment for index in range(3)]
     windows = [(start + SETTLE_PERIODS * PERIOD, start + segment) for start in starts]
     return base, starts, windows
@@ -159,13 +168,16 @@ def transient(setup):
     vdd = setup["vdd"]
     base, _, windows = _schedule()
     stop = windows[-1][1] + 5e-9
+    edge = block_timing()
+    reset, offset, track = (edge[name] * 1e9 for name in ("reset_end", "offset_end", "track"))
+    start = T_RESET * 1e9
     body = f"""
 vdd vdd 0 {vdd}
 iib vdd ib 10u
-ven en 0 PWL(0 0 1n 0 1.2n {vdd})
-vrst rsth 0 PWL(0 0 1n 0 1.2n {vdd} 251n {vdd} 251.2n 0)
-voc oc 0 PWL(0 0 251n 0 251.2n {vdd} {T_OC_END * 1e9:.4f}n {vdd} {T_OC_END * 1e9 + 0.2:.4f}n 0)
-vtrk trk 0 PWL(0 0 {T_TRACK * 1e9:.4f}n 0 {T_TRACK * 1e9 + 0.2:.4f}n {vdd})
+ven en 0 PWL(0 0 {start:g}n 0 {start + 0.2:g}n {vdd})
+vrst rsth 0 PWL(0 0 {start:g}n 0 {start + 0.2:g}n {vdd} {reset:.4f}n {vdd} {reset + 0.2:.4f}n 0)
+voc oc 0 PWL(0 0 {reset:.4f}n 0 {reset + 0.2:.4f}n {vdd} {offset:.4f}n {vdd} {offset + 0.2:.4f}n 0)
+vtrk trk 0 PWL(0 0 {track:.4f}n 0 {track + 0.2:.4f}n {vdd})
 {_sources(vdd, True)}
 """
     control = f"""

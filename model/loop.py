@@ -159,6 +159,7 @@ def closed_loop_noise(frequency, density, loop):
 
 
 # WAKE-UP
+CLOCK_HZ = 32e6
 SEQUENCE_NAMES = ("BIAS_CYCLES", "OC_CYCLES", "CAL_CYCLES", "HOLD_CYCLES")
 
 
@@ -189,6 +190,19 @@ def sequence_times(phases, clock_hz):
     hold_edge = cal_edge + phases["CAL_CYCLES"]
     ready_edge = hold_edge + phases["HOLD_CYCLES"] - 1
     return cal_edge * period, hold_edge * period, ready_edge * period
+
+
+def block_phases(phases, clock_hz, start):
+    """RSTH falling, OC falling and TRK closing in a detmix block run whose RSTH rises at start.
+
+    RSTH is high for the BIAS cycles, OC rises as RSTH falls and falls two cycles before the OC
+    phase ends, and TRK closes as the OC phase ends.
+    """
+    period = 1 / clock_hz
+    reset_end = start + phases["BIAS_CYCLES"] * period
+    offset_end = reset_end + (phases["OC_CYCLES"] - 2) * period
+    track = reset_end + phases["OC_CYCLES"] * period
+    return reset_end, offset_end, track
 
 
 def settling(tau, start_deg, final_deg, target_deg, band_deg=0.1):

@@ -1,10 +1,13 @@
 import cmath
 import math
+import shutil
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
-from model import detector, hold, loop, macro
+from model import detector, hold, loop, macro, spice
 
 RTL = """
     localparam int BIAS_CYCLES = 8;
@@ -186,6 +189,66 @@ def test_sequence_times_at_32_mhz():
     assert ready == pytest.approx(88 / 32e6)
 
 
+EDGE_BENCH = """
+`timescale 1ns/1ps
+module edges;
+    logic clk = 0, en = 0;
+    logic enrx, encal, oc, trk, rsth, calreq, ready;
+    wake_seq dut(.CLK(clk), .RSTN(1'b1), .EN(en), .ENRX(enrx), .ENCAL(encal), .OC(oc),
+                 .TRK(trk), .RSTH(rsth), .CALREQ(calreq), .READY(ready));
+    always #15.625 clk = ~clk;
+    initial begin
+        #5 en = 1;
+        #4000 $finish;
+    end
+    always @(posedge rsth) $display("rsth_rise %0.3f", $realtime);
+    always @(negedge rsth) $display("rsth_fall %0.3f", $realtime);
+    always @(posedge oc) $display("oc_rise %0.3f", $realtime);
+    always @(negedge oc) $display("oc_fall %0.3f", $realtime);
+    always @(posedge trk) $display("trk_rise %0.3f", $realtime);
+endmodule
+"""
+
+
+def test_block_phases_follow_the_sequencer_rtl(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is missing")
+    (tmp_path / "edges.sv").write_text(EDGE_BENCH)
+    rtl = spice.ROOT / "rtl" / "wake_seq.sv"
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "edges.vvp"), str(rtl),
+                    str(tmp_path / "edges.sv")], check=True, capture_output=True)
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "edges.vvp")], check=True,
+                         capture_output=True, text=True)
+    # an output leaving X at reset also reads as a falling edge, so a fall counts after its rise
+    edges = {}
+    for line in run.stdout.splitlines():
+        name, _, value = line.partition(" ")
+        signal, _, kind = name.partition("_")
+        if kind == "fall" and f"{signal}_rise" not in edges:
+            continue
+        if kind in ("rise", "fall"):
+            edges.setdefault(name, float(value) * 1e-9)
+    assert set(edges) == {"rsth_rise", "rsth_fall", "oc_rise", "oc_fall", "trk_rise"}
+
+    start = edges["rsth_rise"]
+    reset_end, offset_end, track = loop.block_phases(loop.sequence(rtl.read_text()), loop.CLOCK_HZ, start)
+    assert edges["rsth_fall"] == pytest.approx(reset_end, abs=1e-12)
+    assert edges["oc_rise"] == pytest.approx(reset_end, abs=1e-12)
+    assert edges["oc_fall"] == pytest.approx(offset_end, abs=1e-12)
+    assert edges["trk_rise"] == pytest.approx(track, abs=1e-12)
+
+
+def test_detector_block_run_takes_the_sequencer_timing():
+    timing = detector.block_timing()
+    assert timing["reset_end"] == pytest.approx(251e-9)
+    assert timing["offset_end"] == pytest.approx(813.5e-9)
+    assert timing["track"] == pytest.approx(876e-9)
+    longer = dict(loop.sequence(RTL), OC_CYCLES=24)
+    _, offset_end, track = loop.block_phases(longer, 32e6, 1e-9)
+    assert offset_end == pytest.approx(813.5e-9 + 4 / 32e6)
+    assert track == pytest.approx(876e-9 + 4 / 32e6)
+
+
 def test_settling_and_wakeup():
     assert loop.settling(100e-9, 4.0, 0.0, 0.0) == pytest.approx(100e-9 * math.log(40))
     assert loop.settling(100e-9, -4.0, 0.0, 0.0) == pytest.approx(100e-9 * math.log(40))
@@ -344,3 +407,12 @@ def test_garbled_waveform_fails(tmp_path):
     path.write_text("0 1e-3\n1e-9 nan\n")
     with pytest.raises(macro.tonefit.FitError):
         macro.phasor(path, 14.8e6, macro.tonefit.IMAGE_BASIS_HZ, macro.CAL_WINDOW)
+
+
+def test_offset_bench_opens_with_the_sequencer():
+    sys.path.insert(0, str(spice.ROOT / "benches"))
+    import offset  # noqa: E402
+
+    timing = detector.block_timing()
+    assert offset.T_OC_END == pytest.approx(timing["offset_end"])
+    assert offset.T_TRACK == pytest.approx(timing["track"])
