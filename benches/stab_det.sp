@@ -41,6 +41,14 @@ icmb 0 xdut.vnlg dc 0 ac 0
 vrsb xdut.vcmf xdut.vcmb dc 0 ac 0
 irsb 0 xdut.vcmf dc 0 ac 0
 
+* SERVO GATES HELD ONCE OC ENDS
+* With S1-S2 open, C1 and C2 keep the sense-pair gates where the offset loop left them, which a
+* DC run cannot find, so the later cases hold them at the offset case's operating point.
+vholdp holdp 0 dc 0
+vholdn holdn 0 dc 0
+rholdp holdp xdut.c1p 1e15
+rholdn holdn xdut.c1n 1e15
+
 .control
 set num_threads=1
 alter r.xdut.xrocp.rbody resistance = 1e15
@@ -50,6 +58,10 @@ alter r.xdut.xrrst.rbody resistance = 1e15
 op
 let vsupply = v(vdd)
 set vsupply = "$&vsupply"
+let servo_p = v(xdut.c1p)
+let servo_n = v(xdut.c1n)
+set servo_p = "$&servo_p"
+set servo_n = "$&servo_n"
 print v(xdut.yp) v(xdut.yn) v(xdut.vref) v(xdut.fp) v(xdut.nbp) v(xdut.vnl)
 
 * OFFSET CANCELLATION, S1-S2 CLOSED
@@ -124,6 +136,12 @@ set cmfb_oc_gain = "$&cmfb_oc_dc_gain"
 * COMMON MODE IN TRACKING, HOLD PLATES ON THE OUTPUTS
 alter voc dc = 0
 alter vtrk dc = $vsupply
+alter vholdp dc = $servo_p
+alter vholdn dc = $servo_n
+alter rholdp resistance = 1
+alter rholdn resistance = 1
+echo "servo_p_v = $servo_p"
+echo "servo_n_v = $servo_n"
 alter vcmb acmag = 1
 ac dec 20 1 1g
 let vx = v(xdut.vnlg)

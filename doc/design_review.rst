@@ -386,7 +386,8 @@ the second round of I/Q gain matching.
      - The schematic carried other finger widths than the drawing (XMPD in 8 um fingers against
        4 um drawn), which the kit bins apart. It now carries the drawn widths.
      - ``doc/failures.md``; LVS of the drawn detmix (``signoff run signoff/detmix.toml``). The
-       stability bench's floating C1 and C2 in tracking stay in ``signoff/pending``.
+       stability bench holds C1 and C2 at the offset loop's operating point in its tracking case,
+       as the model does (``stab_det`` at every corner).
    * - Q7
      - At ss_cold the closed loop holds 7 mV under the model's control.
      - moderate

@@ -364,8 +364,14 @@ within 10 mV of the drawn cell's. Supply sweeps from 1.60 to 1.66 V were smooth 
 `signoff sim benches/crossed/crossed.toml stab_det --corner ff_hot_1v62`, with and without
 `--schematic`, and with `--at vdd=` and `--at temp=`, on commit b730662. The schematic now carries
 the drawn finger widths of XMPD, XMBPC, XMPR, XMBNCS, XMQ1 to XMQ4, XMTRPP and XMTRNP (LVS matches).
-The stability bench still leaves C1 and C2 to leakage in its tracking case, where the model's
-small-signal run holds them at the offset loop's operating point, which is not mended yet.
+The stability bench then still left C1 and C2 to leakage in its tracking case. It now holds the
+sense-pair gates at the offset case's operating point once OC ends, as the model's small-signal run
+does. The tracking common-mode loop then keeps 72 to 75 deg at DC gains of 2059 to 3808 at the
+four locked corners (`signoff sim signoff/daeweavercal.toml stab_det --corner
+tt,ff_cold,ss_cold,ss_hot`, drawn detmix), against 72 to 78 deg at 563 to 2323 with floating
+plates, and at ff, 1.62 V, 105 C 72.9 deg at 2138 drawn and 83.2 deg at 2079 on the schematic
+(`signoff sim benches/crossed/crossed.toml stab_det --corner ff_hot_1v62`, with and without
+`--schematic`). Runs on commit 002d10c with the bench change applied.
 
 ## Closed loop holds 7 mV under the model at ss_cold (open)
 At ss_cold the wake-up holds its control 7 mV under the model's calibrated control and about 1 dB
