@@ -371,7 +371,7 @@ four locked corners (`signoff sim signoff/daeweavercal.toml stab_det --corner
 tt,ff_cold,ss_cold,ss_hot`, drawn detmix), against 72 to 78 deg at 563 to 2323 with floating
 plates, and at ff, 1.62 V, 105 C 72.9 deg at 2138 drawn and 83.2 deg at 2079 on the schematic
 (`signoff sim benches/crossed/crossed.toml stab_det --corner ff_hot_1v62`, with and without
-`--schematic`). Runs on commit 002d10c with the bench change applied.
+`--schematic`), on commit f17024d.
 
 ## Closed loop holds 7 mV under the model at ss_cold (open)
 At ss_cold the wake-up holds its control 7 mV under the model's calibrated control and about 1 dB
