@@ -105,7 +105,12 @@ def main():
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         if key not in env:
             sys.exit(f"offset: {key} is not set")
-    seed = int(env.get("SIGNOFF_SEED", "0"))
+    # a nominal run has no seed, so its LO phase is drawn with seed 0
+    seed_text = env.get("SIGNOFF_SEED", "")
+    try:
+        seed = int(seed_text) if seed_text else 0
+    except ValueError:
+        sys.exit(f"offset: the seed {seed_text!r} is not a whole number")
     lo_delay = 1e-9 + random.Random(seed).uniform(0.0, PERIOD)
 
     run_dir = env["SIGNOFF_DIR"]
