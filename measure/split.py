@@ -1,8 +1,8 @@
 """Phase and gain parts of each mismatch seed's held residual, as CSV.
 
 The wake-up gives the held control and rejection of a seed. The model's calibration runs at the
-same seed give the residual's phase part t and gain part d as lines in the control, so at the held
-control theta = 2 t / A and delta = 2 d / A for the wanted amplitude A.
+same seed give the residual's phase part t and gain part d as quadratics in the control, so at the
+held control theta = 2 t / A and delta = 2 d / A for the wanted amplitude A.
 """
 
 import csv
@@ -12,14 +12,15 @@ import sys
 from measure.mismatch import MismatchError, sample_figures, samples
 
 WAKEUP = ("irr_db", "vc_held_mv", "wanted_mv")
-MODEL = ("t_slope_mv_per_v", "t_zero_mv", "d_slope_mv_per_v", "d_zero_mv", "wanted_mv")
+MODEL = ("t_curve_mv_per_v2", "t_slope_mv_per_v", "t_zero_mv", "d_curve_mv_per_v2", "d_slope_mv_per_v",
+         "d_zero_mv", "wanted_mv")
 
 
 def split(wakeup, model):
     """theta and delta at the wake-up's held control, and the rejection they give."""
     control = wakeup["vc_held_mv"] * 1e-3
-    t = model["t_slope_mv_per_v"] * control + model["t_zero_mv"]
-    d = model["d_slope_mv_per_v"] * control + model["d_zero_mv"]
+    t = (model["t_curve_mv_per_v2"] * control + model["t_slope_mv_per_v"]) * control + model["t_zero_mv"]
+    d = (model["d_curve_mv_per_v2"] * control + model["d_slope_mv_per_v"]) * control + model["d_zero_mv"]
     if model["wanted_mv"] <= 0:
         raise MismatchError("the model's wanted tone must be positive")
     theta, delta = 2 * t / model["wanted_mv"], 2 * d / model["wanted_mv"]

@@ -38,13 +38,13 @@ def main():
         wanted = path["wanted"]
 
         def errors(c):
-            t = cal["t"][0] * c + cal["t"][1]
-            d = cal["d"][0] * c + cal["d"][1]
+            t = float(np.polyval(cal["t"], c))
+            d = float(np.polyval(cal["d"], c))
             return loop.errors_rad(t, d, wanted)
 
         theta_held, delta_held = errors(control)
         theta_start, _ = errors(0.0)
-        slope_if = math.degrees(2 * cal["t"][0] / wanted)
+        slope_if = math.degrees(2 * (2 * cal["t"][0] * control + cal["t"][1]) / wanted)
         step_check = math.degrees(2 * cal["phase_step"] / wanted) / macro.PHASE_STEP_DEG
 
         # ripple and beat are in the held control already, noise and offset are added at 3 sigma
@@ -102,10 +102,12 @@ def main():
         "balance_mv": cal["balance"] * 1e3,
         "null_mv": cal["null"] * 1e3,
         "wanted_mv": wanted * 1e3,
-        "t_slope_mv_per_v": cal["t"][0] * 1e3,
-        "t_zero_mv": cal["t"][1] * 1e3,
-        "d_slope_mv_per_v": cal["d"][0] * 1e3,
-        "d_zero_mv": cal["d"][1] * 1e3,
+        "t_curve_mv_per_v2": cal["t"][0] * 1e3,
+        "t_slope_mv_per_v": cal["t"][1] * 1e3,
+        "t_zero_mv": cal["t"][2] * 1e3,
+        "d_curve_mv_per_v2": cal["d"][0] * 1e3,
+        "d_slope_mv_per_v": cal["d"][1] * 1e3,
+        "d_zero_mv": cal["d"][2] * 1e3,
         "theta_held_deg": math.degrees(theta_held),
         "delta_held_pct": delta_held * 100,
         "theta_uncal_deg": math.degrees(theta_start),
@@ -123,6 +125,7 @@ def main():
         "noise_deg": noise_deg,
         "noise_resistor_share": cal["small"]["resistor_share"],
         "offset_deg": offset_deg,
+        "detector_offset_mv": cal["offset"] * 1e3,
         "offset_mv": OFFSET_3SIGMA_MV,
         "theta_worst_deg": worst_deg,
     }

@@ -11,16 +11,23 @@ def calibrated(setup):
     det = detector.transient(setup)
     small = detector.small_signal(setup)
     low = macro.calibration(setup, "cal_low", 0.0)
+    middle = macro.calibration(setup, "cal_middle", probe / 2)
     high = macro.calibration(setup, "cal_high", probe)
     shifted = macro.calibration(setup, "cal_shift", 0.0, macro.LO2_ERROR_DEG + macro.PHASE_STEP_DEG)
 
     axis = loop.phase_axis(low["residual"], shifted["residual"])
     t_low, d_low = loop.components(low["residual"], axis)
+    t_middle, d_middle = loop.components(middle["residual"], axis)
     t_high, d_high = loop.components(high["residual"], axis)
     t_shift, _ = loop.components(shifted["residual"], axis)
     reference = low["aux"] / abs(low["aux"]) + high["aux"] / abs(high["aux"])
     phi = loop.detector_angle(axis, reference, det["skew_rad"])
-    points = [(0.0, t_low, d_low), (probe, t_high, d_high)]
+
+    # The delay cells' phase bends over the control, so t and d are quadratics through three runs.
+    # The detector's nominal offset stays out of the null, because the offset bench's |mean| +
+    # 3 sigma carries it into the held figures.
+    points = [(0.0, t_low, d_low), (probe / 2, t_middle, d_middle), (probe, t_high, d_high)]
+    offset = det["base_rate"] / det["gain_per_s"]
     null, output_slope = loop.null_control(points, phi)
 
     frequency, network = small["input_network"]
@@ -41,15 +48,16 @@ def calibrated(setup):
     except loop.LoopError:
         ugf, margin = None, None
 
-    t_slope, t_zero = loop.line([(0.0, t_low), (probe, t_high)])
-    d_slope, d_zero = loop.line([(0.0, d_low), (probe, d_high)])
+    t_curve = loop.quadratic([(c, t) for c, t, _ in points])
+    d_curve = loop.quadratic([(c, d) for c, _, d in points])
 
     # TRK opens at a random phase of the chopping ripple and the 6.8 MHz beat, so the held control
     # is taken at their peaks, on the side that grows the phase error.
-    residual = abs(complex(t_slope * control + t_zero, d_slope * control + d_zero))
+    residual = abs(complex(np.polyval(t_curve, control), np.polyval(d_curve, control)))
     ripple = det["ripple_per_v"] * residual
-    beat = det["beat_per_v"] * 0.5 * (low["sum"] + high["sum"])
-    side = t_slope * control + t_zero
+    beat = det["beat_per_v"] * (low["sum"] + middle["sum"] + high["sum"]) / 3
+    side = np.polyval(t_curve, control)
+    t_slope = 2 * t_curve[0] * control + t_curve[1]
     direction = (1.0 if side >= 0 else -1.0) * (1.0 if t_slope >= 0 else -1.0)
     held = control + direction * (ripple + beat)
     noise_frequency, noise_density = small["noise"]
@@ -59,6 +67,7 @@ def calibrated(setup):
         "small": small,
         "phi": phi,
         "null": null,
+        "output_slope": output_slope,
         "balance": control,
         "control": held,
         "ripple": ripple,
@@ -70,10 +79,11 @@ def calibrated(setup):
         "dc_gain": dc_gain,
         "pole": pole,
         "tau": tau,
-        "t": (t_slope, t_zero),
-        "d": (d_slope, d_zero),
+        "t": t_curve,
+        "d": d_curve,
+        "offset": offset,
         "phase_step": t_shift - t_low,
-        "sum": 0.5 * (low["sum"] + high["sum"]),
+        "sum": (low["sum"] + middle["sum"] + high["sum"]) / 3,
         "uncalibrated": abs(low["residual"]),
         "noise_rms": loop.closed_loop_noise(noise_frequency, noise_density, noise_gain),
     }

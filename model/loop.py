@@ -69,12 +69,40 @@ def detector_output(t, d, phi):
     return t * math.cos(phi) - d * math.sin(phi)
 
 
-def null_control(points, phi):
-    """Control at which the detector's output is zero, from (control, t, d) at two controls."""
-    slope, intercept = line([(c, detector_output(t, d, phi)) for c, t, d in points])
+def quadratic(points):
+    """Coefficients (a, b, c) of y = a x^2 + b x + c through three (x, y) points."""
+    xs = [x for x, _ in points]
+    if len(points) != 3 or len(set(xs)) != 3:
+        raise LoopError("a quadratic needs three runs at three controls")
+    a, b, c = np.polyfit(xs, [y for _, y in points], 2)
+    return float(a), float(b), float(c)
+
+
+def null_control(points, phi, offset=0.0):
+    """Control at which the detector's output and its input offset sum to zero.
+
+    points are (control, t, d) at three controls, and the output is taken as a quadratic in the
+    control through them. Returns the null nearest the middle run and the output's slope there.
+    """
+    a, b, c = quadratic([(control, detector_output(t, d, phi)) for control, t, d in points])
+    c += offset
+    if abs(a) < 1e-12 * max(abs(b), 1e-30):
+        roots = [] if b == 0 else [-c / b]
+    else:
+        discriminant = b * b - 4 * a * c
+        if discriminant < 0:
+            roots = []
+        else:
+            root = math.sqrt(discriminant)
+            roots = [(-b + root) / (2 * a), (-b - root) / (2 * a)]
+    if not roots:
+        raise LoopError("the detector's output never crosses zero over the control")
+    middle = sorted(control for control, _, _ in points)[1]
+    null = min(roots, key=lambda control: abs(control - middle))
+    slope = 2 * a * null + b
     if slope == 0:
         raise LoopError("the control does not move the detector's output")
-    return -intercept / slope, slope
+    return null, slope
 
 
 # LOOP GAIN

@@ -57,11 +57,30 @@ def test_phase_axis_needs_a_step():
 def test_null_with_gain_leak():
     # t(c) = 0.01 - 0.05 c, d = 0.002, phi = 20 deg: the loop settles where t = d tan(phi)
     phi = math.radians(20)
-    points = [(0.0, 0.01, 0.002), (0.2, 0.0, 0.002)]
+    points = [(0.0, 0.01, 0.002), (0.1, 0.005, 0.002), (0.2, 0.0, 0.002)]
     null, slope = loop.null_control(points, phi)
     expected_t = 0.002 * math.tan(phi)
     assert 0.01 - 0.05 * null == pytest.approx(expected_t)
     assert slope == pytest.approx(-0.05 * math.cos(phi))
+
+
+def test_null_on_a_bent_phase_and_with_an_offset():
+    # t(c) = 0.01 - 0.06 c + 0.05 c^2 has its zero at 0.1835 V, where its slope is -0.04165
+    bent = [(c, 0.01 - 0.06 * c + 0.05 * c * c, 0.0) for c in (0.0, 0.1, 0.2)]
+    null, slope = loop.null_control(bent, 0.0)
+    assert null == pytest.approx((0.06 - math.sqrt(0.0036 - 0.002)) / 0.1)
+    assert slope == pytest.approx(-0.06 + 0.1 * null)
+    # a detector offset of -0.5 mV at its input moves the null to where t = 0.5 mV
+    shifted, _ = loop.null_control(bent, 0.0, offset=-0.5e-3)
+    assert 0.01 - 0.06 * shifted + 0.05 * shifted ** 2 == pytest.approx(0.5e-3)
+    assert shifted < null
+
+
+def test_null_needs_three_controls_and_a_crossing():
+    with pytest.raises(loop.LoopError):
+        loop.null_control([(0.0, 0.01, 0.0), (0.2, 0.0, 0.0)], 0.0)
+    with pytest.raises(loop.LoopError):
+        loop.null_control([(0.0, 0.01, 0.0), (0.1, 0.005, 0.0), (0.2, 0.01, 0.0)], 0.0)
 
 
 def test_detector_angle_subtracts_reference_and_skew():

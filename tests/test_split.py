@@ -5,8 +5,8 @@ import pytest
 from measure.mismatch import MismatchError
 from measure.split import rows, split
 
-MODEL = {"t_slope_mv_per_v": -20.0, "t_zero_mv": 3.0, "d_slope_mv_per_v": 1.0, "d_zero_mv": 0.5,
-         "wanted_mv": 200.0}
+MODEL = {"t_curve_mv_per_v2": 0.0, "t_slope_mv_per_v": -20.0, "t_zero_mv": 3.0, "d_curve_mv_per_v2": 0.0,
+         "d_slope_mv_per_v": 1.0, "d_zero_mv": 0.5, "wanted_mv": 200.0}
 
 
 def test_known_split():
@@ -16,6 +16,14 @@ def test_known_split():
     assert parts["delta_pct"] == pytest.approx(0.6)
     assert parts["gain_share"] == pytest.approx(0.36 / 1.36)
     assert parts["split_irr_db"] == pytest.approx(10 * math.log10(4 / 1.36e-4))
+
+
+def test_curvature_counts_at_the_held_control():
+    # 50 mV/V^2 of curvature adds 0.5 mV to t at 0.1 V: theta = 15 mrad
+    bent = dict(MODEL, t_curve_mv_per_v2=50.0)
+    parts = split({"vc_held_mv": 100.0, "irr_db": 40.0, "wanted_mv": 200.0}, bent)
+    assert parts["theta_deg"] == pytest.approx(math.degrees(0.015))
+    assert parts["delta_pct"] == pytest.approx(0.6)
 
 
 def test_sign_of_the_control_matters():

@@ -373,28 +373,34 @@ plates, and at ff, 1.62 V, 105 C 72.9 deg at 2138 drawn and 83.2 deg at 2079 on 
 (`signoff sim benches/crossed/crossed.toml stab_det --corner ff_hot_1v62`, with and without
 `--schematic`), on commit f17024d.
 
-## Closed loop holds 7 mV under the model at ss_cold (open)
-At ss_cold the wake-up holds its control 7 mV under the model's calibrated control and about 1 dB
-lower in rejection. The cause is not found. After the second round of I/Q gain matching, and with
-the model's detmix run on the sequencer's OC and TRK timing, the gap is 4.4 mV (96.4 against
-100.9 mV) and the closed loop's rejection is 2.1 dB above the model's (55.6 against 53.5 dB, .ci/run
-on a clean clone of commit 4ffe43c), which none of the changes was meant to move. These candidates were listed by reading the model
-(`model/`) and the block runs it uses, each with the figure that would tell it apart, and none was
-run yet:
+## Closed loop holds 7 mV under the model at ss_cold (found)
+At ss_cold the wake-up held its control 7 mV under the model's calibrated control, and 4.4 mV
+(96.4 against 100.9 mV) after the second round of I/Q gain matching, with the closed loop's
+rejection 2.1 dB above the model's (.ci/run on a clean clone of commit 4ffe43c). The cause is the
+bend of the delay cells' phase over the control. The model took t and d as lines through its runs
+at 0 and 0.2 V, and the phase at 0.1 V lies 0.23 deg beyond that line at ss_cold (`signoff sim
+signoff/daeweavercal.toml delay --corner ss_cold --at vc_high=0.05 --at vc_low=-0.05`, against
+0.1/-0.1), which puts the line's null about 5 mV high. At tt, ss_hot and ff_cold the bend at the
+held control is 0.05 to 0.12 deg.
 
-- The model and irr hold both plates at 8/13 VDD, but the closed loop holds them at the CMFB's own
-  level, 62 mV lower at tt (selfcal, 1045.8 mV) and 45 mV lower at ss_cold (`make block
-  BENCH=detmix_reach CORNER=ss_cold`, 0.952 V). The model's null with the plates at selfcal's held
-  common mode tells.
-- The image residual is demodulated during OC, where Vaux already switches, and cancelled as offset.
-  The model's detector run has no IF during OC. The offset store at the end of OC in the ss_cold
-  wake-up, against a wake-up with the tone held off until TRK closes, tells.
-- The drawn cell's own offset at ss_cold is not in the model's held control. The offset bench's
-  nominal residual at ss_cold tells.
-- t and d are taken as lines from 0 and 0.2 V of control. The phase part at 90 mV in irr's image
-  run tells.
-- The loop's 56 deg of margin at ss_cold leaves a tail after its overshoot. selfcal's control trend
-  over the last 320 ns before TRK opens tells.
+The model now adds a calibration run at 0.1 V and takes t and d as quadratics through the three
+runs. Its control is then 134.7, 96.4, 111.3 and 169.9 mV at tt, ss_cold, ss_hot and ff_cold,
+against 135.3, 96.4, 110.2 and 171.3 mV held by the closed loop (`signoff sim
+signoff/daeweavercal.toml model --corner tt,ss_cold,ss_hot,ff_cold` on commit 9fa876e with the
+model change, closed loop from run H and, at ss_cold, a selfcal run on commit cb8c92f that held
+96.45 mV again). The other candidates were run and ruled out:
+
+- The plates' common mode. Moving it from 8/13 VDD to the closed loop's 0.949 V at ss_cold moves
+  the I/Q phase at zero control by less than 0.004 deg (delay bench with `--at vc_cm=0.949`).
+- A tail after the loop's overshoot. The ss_cold wake-up's control is within 1 mV of 96 mV from
+  1.6 us on, and its trend over the last 320 ns before TRK opens is 1.5 mV/us, mostly the 6.8 MHz
+  beat.
+- The detector's own offset. The offset bench's nominal residual is 0.10 to 0.13 deg at the four
+  corners (`signoff sim signoff/daeweavercal.toml offset --samples 0`), and the model's detmix run
+  gives 0.13 to 0.145 mV at its input. Put into the null, that offset moved the model's control
+  1.6 to 2.2 mV up and away from the closed loop at every corner, so the model keeps it out of the
+  null and counts it through the offset bench's |mean| + 3 sigma, as before. Why the closed loop
+  does not show the block run's offset was not followed further.
 
 ## Gain spread of 9 dB over the operating range
 The main path gave 18.4 dB at ss, 1.62 V, -40 C and 9.1 dB at ff, 1.62 V, 105 C with every tail a
