@@ -386,9 +386,8 @@ held control is 0.05 to 0.12 deg.
 The model now adds a calibration run at 0.1 V and takes t and d as quadratics through the three
 runs. Its control is then 134.7, 96.4, 111.3 and 169.9 mV at tt, ss_cold, ss_hot and ff_cold,
 against 135.3, 96.4, 110.2 and 171.3 mV held by the closed loop (`signoff sim
-signoff/daeweavercal.toml model --corner tt,ss_cold,ss_hot,ff_cold` on commit 9fa876e with the
-model change, closed loop from run H and, at ss_cold, a selfcal run on commit cb8c92f that held
-96.45 mV again). The other candidates were run and ruled out:
+signoff/daeweavercal.toml model --corner tt,ss_cold,ss_hot,ff_cold` on commit 3a4cb37, closed
+loop from run H and, at ss_cold, a selfcal run on commit cb8c92f that held 96.45 mV again). The other candidates were run and ruled out:
 
 - The plates' common mode. Moving it from 8/13 VDD to the closed loop's 0.949 V at ss_cold moves
   the I/Q phase at zero control by less than 0.004 deg (delay bench with `--at vc_cm=0.949`).
