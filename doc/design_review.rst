@@ -391,10 +391,13 @@ the second round of I/Q gain matching.
    * - Q7
      - At ss_cold the closed loop holds 7 mV under the model's control.
      - moderate
-     - Cause not found. The candidates and the figure that tells each apart are listed in
-       ``doc/failures.md``. Run H holds 4.4 mV under the model there, with 2.1 dB more rejection
-       than the model gives.
-     - Not covered; ``corners`` in ``signoff/pending``.
+     - The delay cells' phase bends over the control, and the model's lines through 0 and 0.2 V
+       put its null about 5 mV high at ss_cold. The model now takes t and d as quadratics through
+       a third calibration run at 0.1 V and places the control within 1.4 mV of the closed loop
+       at every corner. The plates' common mode, a tail of the loop and the detector's offset
+       were run and ruled out.
+     - ``doc/failures.md``; the model and selfcal at every corner in the sign-off; model tests
+       of the quadratic null.
    * - Q8
      - The detmix block benches ran the old 12-cycle OC timing.
      - moderate
