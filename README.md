@@ -130,8 +130,8 @@ these blocks through the corner's models and the signed-off netlists:
 - detmix in a small-signal run with TRK closed, its LO static and the offset servo held where OC
   left it. This gives the transfer from the input pair's gates to the plates, the group delay of
   the IF port and the input low-pass at 14.8 MHz (T_d), and the plates' noise from `.noise`.
-- the whole macro in calibration mode with the image tone and the plates held open at 0 and 0.2 V,
-  and again at 0 V with the LO2 error raised by 1 deg. The residual at the IF and the auxiliary
+- the whole macro in calibration mode with the image tone and the plates held open at 0, 0.1 and
+  0.2 V, and again at 0 V with the LO2 error raised by 1 deg. The residual at the IF and the auxiliary
   reference at the detmix LO port are fitted with the run's own products.
 - the wanted tone in receive mode at the held control, which gives the gain and k_if.
 - at 105 C, the extracted hold deck on ten fixed mismatch seeds, and the LO2 quadrature at the held
@@ -142,7 +142,8 @@ corner and mismatch sample simulates its own decks, so irr makes its own detecto
 runs beside the model's.
 
 The 1 deg step shows the direction in which a pure phase error moves the residual. Along it the
-residual splits into a phase part t and a gain part d, both linear in the control, so that
+residual splits into a phase part t and a gain part d, both quadratics in the control through the
+three runs, because the delay cells' phase bends over the control (`doc/failures.md`), so that
 theta = 2t/A and delta = 2d/A for a wanted amplitude A, and IRR = 4/(theta² + delta²). The detector
 puts out K(t cos phi - d sin phi), where phi is the angle between that direction and the auxiliary
 reference after psi, and its zero is the loop's null. The loop gain is
