@@ -5,16 +5,24 @@ XMinvp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 XMinvn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * TAIL MIRROR
-XMib IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=48 nf=4 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; 40 uA, tail's own length
-XMpass IB EN nmir VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* IBIF sees only the small reference pair, and a 240 uA copy charges nmir, because the tail
+* gates and XMdiode come to about 0.2 nF.
+XMib IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=48 nf=4 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; 40 uA
+XMcopy pdrv IB VSS VSS sky130_fd_pr__nfet_01v8 w=48 nf=4 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMpdrv pdrv pdrv VDD VDD sky130_fd_pr__pfet_01v8 w=32 nf=4 l=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+XMoffd pdrv EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpsrc nmir pdrv VDD VDD sky130_fd_pr__pfet_01v8 w=192 nf=24 l=2 ad=55.68 as=55.68 pd=385.16 ps=385.16 ; 240 uA
+XMdiode nmir nmir VSS VSS sky130_fd_pr__nfet_01v8 w=880 nf=96 l=8 ad=255.2 as=255.2 pd=1761.16 ps=1761.16 ; 2 % wider than the tail ratio, for the quad margin at ff, 1.62 V, 105 C
 XMoff nmir enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* The I and Q tails set the two paths' gains against each other, so each is 1800 um2
-* (about 0.08 mV of threshold mismatch) at the first cut's current density.
-XMtaili taili nmir VSS VSS sky130_fd_pr__nfet_01v8 w=600 nf=60 l=3 ad=174 as=174 pd=1201.2 ps=1201.2 ; 0.5 mA
-XMtailq tailq nmir VSS VSS sky130_fd_pr__nfet_01v8 w=600 nf=60 l=3 ad=174 as=174 pd=1201.2 ps=1201.2
+* The I and Q tails set the two paths' gains against each other. Each is two 900/8 um halves
+* (0.028 mV of threshold mismatch together), since one instance is limited to 1 mm in the kit.
+XMtaili taili nmir VSS VSS sky130_fd_pr__nfet_01v8 w=900 nf=90 l=8 ad=261 as=261 pd=1801.2 ps=1801.2 ; half of the I tail, 0.24 mA
+XMtaili2 taili nmir VSS VSS sky130_fd_pr__nfet_01v8 w=900 nf=90 l=8 ad=261 as=261 pd=1801.2 ps=1801.2
+XMtailq tailq nmir VSS VSS sky130_fd_pr__nfet_01v8 w=900 nf=90 l=8 ad=261 as=261 pd=1801.2 ps=1801.2
+XMtailq2 tailq nmir VSS VSS sky130_fd_pr__nfet_01v8 w=900 nf=90 l=8 ad=261 as=261 pd=1801.2 ps=1801.2
 
 * INPUT GATE BIAS
-XMsink pstr nmir VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 10 uA
+XMsink pstr nmir VSS VSS sky130_fd_pr__nfet_01v8 w=37 nf=4 l=8 ad=10.73 as=10.73 pd=75.16 ps=75.16 ; 10 uA, 3 % over the tail ratio for the tail margin
 XMpstr pstr pstr VDD VDD sky130_fd_pr__pfet_01v8 w=20 nf=4 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; low Vdsat
 XMoffp pstr EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMstr vin pstr VDD VDD sky130_fd_pr__pfet_01v8 w=20 nf=4 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
@@ -23,14 +31,14 @@ XRtail vrep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20 ; tail Vds about 0.2 V
 XCvin vin VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * INPUT COUPLING
-XCip INIP gip sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, corner 4 MHz with 40 kohm
+XCip INIP gip sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, corner 2 MHz with 80 kohm
 XCin ININ gin sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCqp INQP gqp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCqn INQN gqn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XRip gip vin VSS sky130_fd_pr__res_high_po w=0.35 l=40
-XRin gin vin VSS sky130_fd_pr__res_high_po w=0.35 l=40
-XRqp gqp vin VSS sky130_fd_pr__res_high_po w=0.35 l=40
-XRqn gqn vin VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XRip gip vin VSS sky130_fd_pr__res_high_po w=0.35 l=80 ; the gain follows this load on the first-IF source by 0.017 % per % at 40 kohm
+XRin gin vin VSS sky130_fd_pr__res_high_po w=0.35 l=80
+XRqp gqp vin VSS sky130_fd_pr__res_high_po w=0.35 l=80
+XRqn gqn vin VSS sky130_fd_pr__res_high_po w=0.35 l=80
 
 * I CELL
 * The quad gates take the delay cell output directly. Low-threshold devices keep the input
