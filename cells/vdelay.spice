@@ -6,21 +6,22 @@ XMI2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 XMOFF IB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * BIAS MIRRORS
-* NMOS unit is w=4 l=2 per 10 uA, PMOS unit w=16 l=2 per 10 uA. Every mirror from IB to the
-* pair tails sets the output swing, which the IF mixer quads turn into I/Q gain, so the chain
-* runs at four times the area of its first cut.
-XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB1 PB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS unit is w=4 l=2 per 10 uA, PMOS unit w=16 l=2 per 10 uA. The IB diode runs at a quarter of
+* the NMOS unit density and drives the control tails and the level-shift sinks itself. The tail
+* current sets both the LO2 swing and its common mode at the IF mixer quads, so it passes one
+* NMOS mirror from IB and no PMOS mirror.
+XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMB1 PB IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMT1 TS1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=2 nf=6 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ 130 uA first slow pair
+XMP2 NB PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 20 uA charges the XMT1 gate at wake-up
+XMB2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT1 TS1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=2 nf=6 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ 130 uA first slow pair
 
 * CONTROL TAIL BIAS
-* The control tails run at a quarter of the unit density from a diode of their own. At the
-* plates' extremes the cut-off side's tail sits 0.42 V (20 uA in XRDEG) below the other source.
-XMP2 NB PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA
-XMB2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMC7 CS7 NB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 20 uA
-XMC8 CS8 NB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 20 uA
+* At the plates' extremes the cut-off side's tail sits 0.42 V (20 uA in XRDEG) below the other
+* source, so the control tails run at the low density of the IB diode.
+XMC7 CS7 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 20 uA
+XMC8 CS8 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 20 uA
 
 * INPUT GATE BIAS
 * replica of a pair device at its own current density over 0.3 V of tail headroom
@@ -47,22 +48,22 @@ XP7 D7 G7 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=2 nf=2 ad=13.92 as=13.92 pd=96.
 XP8 D8 G8 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=2 nf=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XRLS7 D7 G7 VSS sky130_fd_pr__res_high_po w=0.35 l=59 $ 60k
 XRLS8 D8 G8 VSS sky130_fd_pr__res_high_po w=0.35 l=59
-XML7 G7 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA shift
-XML8 G8 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML7 G7 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA shift, matched to XMK7 only
+XML8 G8 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XP7M N7 G7 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=2 nf=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XP8M N8 G8 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=2 nf=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMK7 N7 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes back the shift current
-XMK8 N8 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMK7 N7 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ takes back the shift current
+XMK8 N8 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XN7 N7 N7 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XN8 N8 N8 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMTS TS2 N7 VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=29 as=29 pd=200.58 ps=200.58 $ 200 uA at centre, wider for headroom at ss_hot
 XMTF TF N8 VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=29 as=29 pd=200.58 ps=200.58 $ 200 uA at centre
 
 * FAST PATH
-* The signal pairs' offsets shape the LO edges that the IF mixer quads turn into gain, so
-* each pair runs at four times the area of its first cut.
-XM5 OUTN GP TF VSS sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM6 OUTP GN TF VSS sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* A pair offset leaves a DC offset on the LO2 at the quads, and the IF gain falls with its square.
+* The fast pair sets most of it, so it is twice the width of the slow pairs.
+XM5 OUTN GP TF VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM6 OUTP GN TF VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * SLOW PATH
 XM1 SN GP TS1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -70,7 +71,7 @@ XM2 SP GN TS1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=4.64 as=4.64 pd=32.
 XR1P S1 SP VSS sky130_fd_pr__res_high_po w=1.41 l=18.73 $ 4.6k
 XR1N S1 SN VSS sky130_fd_pr__res_high_po w=1.41 l=18.73
 XR1C VDD S1 VSS sky130_fd_pr__res_high_po w=1.41 l=1.8 $ 0.5k, keeps the second pair's tail saturated at 1.62 V
-XC1 SP SN sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65 $ sets the slow path delay beside the second pair's gates
+XC1 SP SN sky130_fd_pr__cap_mim_m3_1 w=4.72 l=4.72 $ sets the slow path delay beside the second pair's gates
 
 * SLOW PATH COUPLING
 * The second pair takes the first stage's swing through capacitors and its bias from the
@@ -86,9 +87,9 @@ XM3 OUTN HP TS2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=5.8 as=5.8 pd=40.
 XM4 OUTP HN TS2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * SHARED LOAD
-XRLP X OUTP VSS sky130_fd_pr__res_high_po w=4.23 l=10.12 $ 875, sets the swing, 12 times the first cut's area for its match
-XRLN X OUTN VSS sky130_fd_pr__res_high_po w=4.23 l=10.12
-XRLC VDD X VSS sky130_fd_pr__res_high_po w=1.41 l=1.54 $ 630, sets the common mode
+XRLP X OUTP VSS sky130_fd_pr__res_high_po w=6 l=14.87 $ 875, sets the swing, wide for the match of its contact heads
+XRLN X OUTN VSS sky130_fd_pr__res_high_po w=6 l=14.87
+XRLC VDD X VSS sky130_fd_pr__res_high_po w=8 l=14.29 $ 630, sets the common mode, wide for the same reason
 XCO OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3 $ output pole that blends the two paths
 
 .ends vdelay
