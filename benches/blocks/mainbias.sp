@@ -82,7 +82,7 @@ set num_threads=1
 * BIAS POINT
 op
 let rf_tail_ua = 1e6*@m.xrfi.xmtail.msky130_fd_pr__nfet_01v8[id]
-let if_tail_ua = 1e6*@m.xif.xmtaili.msky130_fd_pr__nfet_01v8[id]
+let if_tail_ua = 1e6*(@m.xif.xmtaili.msky130_fd_pr__nfet_01v8[id] + @m.xif.xmtaili2.msky130_fd_pr__nfet_01v8[id])
 let rf_tail_vdsat = @m.xrfi.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
 let if_tail_vdsat = @m.xif.xmtaili.msky130_fd_pr__nfet_01v8[vdsat]
 let quad_vdsat = @m.xrfi.xmq1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
