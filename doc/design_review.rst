@@ -345,10 +345,12 @@ the second round of I/Q gain matching.
        instance (0.603 %). Then the delay cells' second slow pair AC-coupled from the first, their
        output loads, the ifmix tails and the ifmix pairs at 4 to 12 times their area (0.321 %),
        and the two rfmix cells on shared bias nodes with a degenerated tail of four times the
-       area and a 40 um quad (0.205 %). A short bench, ``iq_gain``, prints the I/Q gain error at
-       the IF for each seed.
-     - Run H: ``selfcal_mismatch`` on all eight seeds; ``iq_gain_sigma`` against 0.10 % over 30
-       seeds, in ``signoff/pending`` with its three attempts as the row's out_of_reach records.
+       area and a 40 um quad (0.205 %). Then ifmix tails of 14400 um2 charged by a copy of IBIF,
+       the delay cells' tails one NMOS mirror from IB with wide loads, and the delay-cell bias
+       outputs from a degenerated diode of their own (0.138 %). A short bench, ``iq_gain``, prints
+       the I/Q gain error at the IF for each seed.
+     - Run J: ``selfcal_mismatch`` on all eight seeds; ``iq_gain_sigma`` against 0.10 % over 30
+       seeds, in ``signoff/pending`` with its four attempts as the row's out_of_reach records.
    * - G4
      - The model added a fixed 0.447 deg of offset at every corner, though k_if falls to 1.10 mV
        per degree fast and hot.
