@@ -29,39 +29,42 @@ opens the track switches, powers the calibration paths down and raises READY.
 
 The figures below are ngspice runs on transistors, with the detection mixer drawn and extracted
 (capacitance only) and the other blocks as schematics with estimated wire loads, or the model's
-figures, which it computes from block runs through the same netlists at the same corner. Every
-figure comes from one run, **H**: the whole `.ci/run` on a clean clone of commit 4ffe43c, which took
-40.5 minutes (2430 s) on eight cores, with a few block benches running beside it for its first
-minutes. It ended with these verdict lines:
+figures, which it computes from block runs through the same netlists at the same corner. Rows marked
+J come from run **J**: the whole `.ci/run` on a clean clone of commit 6a29ff0, which took 42.2
+minutes (2529 s) on eight cores with the machine to itself and passed (174 tests). It ended with
+these verdict lines:
 
 ```
 SIGNOFF OPEN daeweavercal (not signed off): 3 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt
 SIGNOFF PASS detmix: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-Run I, the same on commit c160a3a, where only documents and records had changed, took 40.7 minutes
-(2440 s) with the machine to itself and gave the same verdict lines and every figure within 0.03 dB
-of run H's.
+Rows marked H are still run H's (the same on commit 4ffe43c, before the fourth round of I/Q gain
+matching) and were not copied over from run J. After run J only the iq_gain_sigma row's out-of-reach
+records (`runs/iq_gain_attempts`), the pending list's text and the documents changed, and the whole
+`.ci/run` was not repeated on them.
 
-The macro is open only on the project's own I/Q gain error row (`iq_gain_sigma`, 0.205 % against
-0.10 %), and every locked row and the agreement goal are met, with the three planted faults of its
-configuration caught. Only `SIGNOFF PASS` is signed off. The locked corners are tt (1.8 V, 27 C),
+The macro is open only on the project's own I/Q gain error row (`iq_gain_sigma`, 0.139 % against
+0.10 %, after four recorded attempts), and every locked row and the agreement goal are met, with
+the three planted faults of its configuration caught. In run J that row named its attempts as text
+instead of record files, which signoff could not read, so the row stood open on that error beside
+its figure. Only `SIGNOFF PASS` is signed off. The locked corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 105 C, res and cap high) and
 ff_cold (ff, 1.98 V, -40 C, res and cap low). The hold and wake-up rows add tt and ff_cold at
 105 C.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | bench | source | run |
 |---|---|---|---|---|---|---|---|---|
-| held rejection after a full wake-up | >= 42 dB | 54.6 dB | 55.6 dB | 53.5 dB | 55.2 dB | selfcal | extracted detmix | H |
-| held rejection after a full wake-up, 8 mismatch seeds at tt, worst and median | >= 42 dB | 51.5 dB, 56.8 dB | | | | selfcal | extracted detmix | H |
-| calibrated rejection at the model-calibrated control | >= 42 dB | 53.5 dB | 52.4 dB | 52.5 dB | 53.6 dB | irr | extracted detmix | H |
-| rejection before calibration (calibration run, plates at the common mode) | | 28.8 dB | 28.8 dB | 28.8 dB | 28.7 dB | irr | extracted detmix | H |
-| conversion gain | >= 6 dB | 17.2 dB | 16.0 dB | 16.9 dB | 16.8 dB | irr | extracted detmix | H |
+| held rejection after a full wake-up | >= 42 dB | 54.0 dB | 53.6 dB | 52.2 dB | 54.0 dB | selfcal | extracted detmix | J |
+| held rejection after a full wake-up, 8 mismatch seeds at tt, worst and median | >= 42 dB | 49.4 dB, 52.8 dB | | | | selfcal | extracted detmix | J |
+| calibrated rejection at the model-calibrated control | >= 42 dB | 53.3 dB | 53.6 dB | 51.7 dB | 52.6 dB | irr | extracted detmix | J |
+| rejection before calibration (calibration run, plates at the common mode) | | 28.8 dB | 28.8 dB | 28.8 dB | 28.7 dB | irr | extracted detmix | J |
+| conversion gain | >= 6 dB | 17.4 dB | 16.1 dB | 17.0 dB | 17.2 dB | irr | extracted detmix | J |
 | I/Q first-IF amplitude ratio, iq_gain_err = 0.005 | 1.005 +- 0.0005 (own) | 1.0050 | 1.0047 | 1.0048 | 1.0053 | irr | extracted detmix | H |
-| random I/Q gain error at the IF, sigma of 30 seeds | <= 0.10 % (own) | 0.205 % | | | | iq_gain | extracted detmix | H |
-| I/Q correction range at 115 MHz | >= 6 deg | 10.9 deg | 9.7 deg | 9.1 deg | 8.8 deg | delay | extracted detmix | H |
+| random I/Q gain error at the IF, sigma of 30 seeds | <= 0.10 % (own) | 0.139 % | | | | iq_gain | extracted detmix | J |
+| I/Q correction range at 115 MHz | >= 6 deg | 11.1 deg | 9.8 deg | 8.9 deg | 9.2 deg | delay | extracted detmix | J |
 | residual phase after offset cancellation, \|mean\| + 3 sigma of 30 samples | <= 0.8 deg, 0.35 deg (own) | 0.333 deg | | | | offset | extracted detmix | H |
-| receive-mode power | <= 11 mW | 9.04 mW | | | | power | extracted detmix | H |
+| receive-mode power | <= 11 mW | 9.54 mW | | | | power | extracted detmix | J |
 | power-down current | <= 2 uA | 0.013 uA | | | | sleep | extracted detmix | H |
 | auxmix CMFB phase margin (DC loop gain) | >= 45 deg | 68.2 deg (31.7 dB) | 66.6 deg (33.1 dB) | 72.3 deg (31.0 dB) | 65.4 deg (31.9 dB) | stab_aux | schematic | H |
 | detmix CMFB phase margin (DC loop gain) | >= 45 deg | 70.1 deg (65) | 70.4 deg (23) | 71.0 deg (30) | 69.6 deg (66) | stab_det | extracted detmix | H |
@@ -70,14 +73,14 @@ ff_cold (ff, 1.98 V, -40 C, res and cap low). The hold and wake-up rows add tt a
 | control ripple peak before TRK opens, at the largest slope | <= 0.10 deg (own) | 0.020 deg | 0.018 deg | 0.009 deg | 0.050 deg | selfcal | extracted detmix | H |
 | model: wake-up, EN to held control within 0.1 deg of final | <= 3 us | 2.75 us | 2.75 us | 2.75 us | 2.75 us | model | model | H |
 | model: wake-up at 105 C | <= 3 us | 2.75 us | (ss_hot) | | 2.75 us | model | model | H |
-| model: calibration loop phase margin (DC loop gain) | >= 45 deg | 69.7 deg (1374) | 63.6 deg (2117) | 68.8 deg (790) | 72.8 deg (1778) | model | model | H |
-| model: loop time constant, settling from TRK closing | | 175 ns, 0.66 us | 149 ns, 0.56 us | 201 ns, 0.76 us | 180 ns, 0.68 us | model | model | H |
-| model: loop time constant and settling at 105 C | | 204 ns, 0.77 us | (ss_hot) | | 242 ns, 0.92 us | model | model | H |
-| model: calibrated rejection | >= 42 dB at tt (stretch) | 55.1 dB | 53.5 dB | 54.1 dB | 54.9 dB | model | model | H |
-| model agreement with irr at tt, \|model - irr\| | <= 2 dB (goal) | 1.65 dB | | | | model, irr | extracted detmix | H |
-| model: rejection with the offset in volts and 3 sigma of noise | | 46.2 dB | 44.9 dB | 45.4 dB | 46.3 dB | model | model | H |
-| model: k_if, image residual per degree | >= 1.85 mV/deg at tt (own) | 2.52 mV/deg | 2.20 mV/deg | 2.45 mV/deg | 2.42 mV/deg | model | model | H |
-| model: rejection after a 1 ms hold at 105 C | >= 40 dB | 44.9 dB | (ss_hot) | 44.0 dB | 45.5 dB | model | model | H |
+| model: calibration loop phase margin (DC loop gain) | >= 45 deg | 68.9 deg (1439) | 62.4 deg (2241) | 68.5 deg (802) | 72.1 deg (1853) | model | model | J |
+| model: loop time constant, settling from TRK closing | | 167 ns, 0.63 us | 140 ns, 0.53 us | 198 ns, 0.75 us | 172 ns, 0.65 us | model | model | J |
+| model: loop time constant and settling at 105 C | | 197 ns, 0.74 us | (ss_hot) | | 234 ns, 0.89 us | model | model | J |
+| model: calibrated rejection | >= 42 dB at tt (stretch) | 53.1 dB | 53.0 dB | 52.5 dB | 53.2 dB | model | model | J |
+| model agreement with irr at tt, \|model - irr\| | <= 2 dB (goal) | 0.16 dB | | | | model, irr | extracted detmix | J |
+| model: rejection with the offset in volts and 3 sigma of noise | | 46.0 dB | 45.0 dB | 45.2 dB | 46.2 dB | model | model | J |
+| model: k_if, image residual per degree | >= 1.85 mV/deg at tt (own) | 2.58 mV/deg | 2.25 mV/deg | 2.46 mV/deg | 2.51 mV/deg | model | model | J |
+| model: rejection after a 1 ms hold at 105 C | >= 40 dB | 44.8 dB | (ss_hot) | 43.9 dB | 45.5 dB | model | model | J |
 | model: hold leakage at 105 C, differential \|mean\| + 3 sigma of 10 seeds, and largest plate | | 10.2 pA, 104 pA | (ss_hot) | 10.2 pA, 102 pA | 5.1 pA, 42 pA | model | model | H |
 | sequencer bench failures | 0 | 0 | | | | seq | logic | H |
 | outputs unknown after reset | 0 | 0 | | | | seq | logic | H |
@@ -107,16 +110,16 @@ at a random phase of both. The closed-loop wake-up finds its own control, and th
 
 | corner | closed-loop held control | model-calibrated control | closed-loop rejection | irr at the model's control | model rejection |
 |---|---|---|---|---|---|
-| tt | 135.3 mV | 137.3 mV | 54.6 dB | 53.5 dB | 55.1 dB |
-| ss_cold | 96.4 mV | 100.9 mV | 55.6 dB | 52.4 dB | 53.5 dB |
-| ss_hot | 110.2 mV | 112.8 mV | 53.5 dB | 52.5 dB | 54.1 dB |
-| ff_cold | 171.3 mV | 171.2 mV | 55.2 dB | 53.6 dB | 54.9 dB |
+| tt | 130.1 mV | 129.7 mV | 54.0 dB | 53.3 dB | 53.1 dB |
+| ss_cold | 91.3 mV | 93.9 mV | 53.6 dB | 53.6 dB | 53.0 dB |
+| ss_hot | 107.4 mV | 109.7 mV | 52.2 dB | 51.7 dB | 52.5 dB |
+| ff_cold | 162.4 mV | 162.3 mV | 54.0 dB | 52.6 dB | 53.2 dB |
 
-Every figure of this table is run H's (selfcal, irr and model at each corner). The model places the
-control within 0.1 to 4.4 mV of where the closed loop holds it, and its rejection lies within
-1.65 dB of irr at typical (the goal is 2 dB) and within 2.1 dB of the closed loop at every corner. At
-ss_cold the closed loop still holds 4.4 mV below the model (7 mV in run F). The cause is not found,
-and the candidates are listed in `doc/failures.md`.
+Every figure of this table is run J's (selfcal, irr and model at each corner). The model takes t
+and d as quadratics through three calibration runs, and places the control within 0.1 to 2.6 mV of
+where the closed loop holds it (0.1 to 4.4 mV in run H with lines through two runs), and its
+rejection lies within 0.16 dB of irr at typical (the goal is 2 dB) and within 1.0 dB of the closed
+loop at every corner. `doc/failures.md` gives the cause of the earlier gap at ss_cold.
 
 ### The model
 
