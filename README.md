@@ -172,17 +172,20 @@ of the I path alone against that of the Q path alone, with the plates at the con
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| held rejection after the wake-up (dB) | 68.0 | 59.8 | 58.8 | 54.2 | 53.7 | 51.5 | 56.7 | 56.9 |
-| random I/Q gain error at the IF, iq_gain (%) | -0.48 | -0.24 | -0.33 | -0.02 | 0.02 | 0.19 | -0.12 | -0.10 |
-| phase part at the held control (deg) | 0.032 | 0.075 | 0.200 | 0.204 | 0.107 | 0.140 | 0.133 | 0.141 |
-| gain part at the held control (%) | 0.00 | -0.21 | -0.13 | -0.36 | -0.43 | -0.53 | -0.28 | -0.36 |
-| gain share of the residual | 0.00 | 0.72 | 0.12 | 0.51 | 0.84 | 0.83 | 0.60 | 0.68 |
+| held rejection after the wake-up (dB), run J | 56.6 | 49.4 | 55.7 | 53.1 | 52.6 | 51.4 | 57.2 | 51.1 |
+| random I/Q gain error at the IF, iq_gain (%), run J | -0.10 | 0.32 | -0.06 | -0.01 | 0.07 | 0.12 | -0.07 | 0.28 |
+| phase part at the held control (deg), run H | 0.032 | 0.075 | 0.200 | 0.204 | 0.107 | 0.140 | 0.133 | 0.141 |
+| gain part at the held control (%), run H | 0.00 | -0.21 | -0.13 | -0.36 | -0.43 | -0.53 | -0.28 | -0.36 |
+| gain share of the residual, run H | 0.00 | 0.72 | 0.12 | 0.51 | 0.84 | 0.83 | 0.60 | 0.68 |
 
-The first two lines are run H's (`runs/wakeup_mismatch.csv`, `runs/iq_gain.csv`), from 51.5 to
-68.0 dB with a median of 56.8 dB, where run F held 42.8 to 78.8 dB. The split comes from `make
-mismatch-split` on commit 4ffe43c with run H's wake-ups (`runs/mismatch_split.csv`): the model's
-calibration runs at each seed give the residual's phase part t and gain part d as lines in the
-control, taken at the wake-up's own held control, and the rejection that they give lies within
+The first two lines are run J's (`runs/wakeup_mismatch.csv`, `runs/iq_gain.csv`), from 49.4 to
+57.2 dB with a median of 52.8 dB, where run H held 51.5 to 68.0 dB and run F 42.8 to 78.8 dB. The
+per-seed draws changed with the fourth round's devices, so a seed is not the same sample across
+runs. The last three lines are still run H's and belong to run H's seeds (51.5 to 68.0 dB, iq_gain
+-0.48 to 0.19 %); `make mismatch-split` was not run on run J. That split comes from commit 4ffe43c
+with run H's wake-ups (`runs/mismatch_split.csv`): the model's calibration runs at each seed gave
+the residual's phase part t and gain part d as lines in the control, taken at the wake-up's own
+held control, and the rejection that they give lies within
 2.3 dB of the wake-up's on the three seeds under 55 dB and within 4.2 dB on the others. The gain
 part carries half or more of the residual on every seed under 55 dB. It is not the iq_gain figure
 plus the bench's 0.5 % one for one, because the delay cells' swing also trims the gain with the
