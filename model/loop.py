@@ -26,15 +26,6 @@ def components(residual, axis):
     return rotated.real, rotated.imag
 
 
-def line(points):
-    """Slope and intercept of y(x) through two (x, y) points."""
-    (x0, y0), (x1, y1) = points
-    if x1 == x0:
-        raise LoopError("two runs at the same control")
-    slope = (y1 - y0) / (x1 - x0)
-    return slope, y0 - slope * x0
-
-
 def errors_rad(t, d, wanted):
     """I/Q phase and gain error from the residual's parts.
 
